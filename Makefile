@@ -1,0 +1,58 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD := build
+
+LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+RTL := rtl/lunwl_ctrl.sv rtl/lunwl_ctrl_cosim.sv
+
+.PHONY: all netlist rtl test signoff check pattern clean
+all: netlist rtl
+
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) PDK_ROOT=$(PDK_ROOT) PDK=$(PDK) xschem -n -s -q -x \
+	  --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(BUILD)/xschem -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+	@! grep -q 'IS MISSING' $@ || { echo "unresolved symbol in $@"; rm -f $@; exit 1; }
+
+netlist: $(NETLISTS)
+
+$(BUILD)/rtl/lunwl_ctrl.vvp: $(RTL)
+	@mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -o $@ -s lunwl_ctrl_cosim $(RTL)
+
+rtl: $(BUILD)/rtl/lunwl_ctrl.vvp $(BUILD)/benches/pattern_stimulus.spice $(BUILD)/benches/powerup_top.ic $(BUILD)/benches/powerup_macro.ic
+
+test: all
+	python3 -m unittest discover -s tests -t . -v
+
+signoff: all
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+check: test signoff
+
+pattern: all
+	signoff sim signoff/lunwl_selftrim.toml pattern --corner tt
+
+clean:
+	rm -rf $(BUILD)
+
+$(BUILD)/benches/pattern_stimulus.spice: benches/pattern_stimulus.py
+	@mkdir -p $(BUILD)/benches
+	python3 benches/pattern_stimulus.py > $@
+
+$(BUILD)/benches/powerup_top.ic: benches/powerup.py
+	@mkdir -p $(BUILD)/benches
+	python3 benches/powerup.py xdut.xmacro.xarray > $@
+
+$(BUILD)/benches/powerup_macro.ic: benches/powerup.py
+	@mkdir -p $(BUILD)/benches
+	python3 benches/powerup.py xdut.xarray > $@

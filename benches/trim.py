@@ -1,0 +1,186 @@
+"""Trim bench: the search, the level of every code, and the monitor row's minimum writing level."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import spicerun  # noqa: E402
+
+BITS = range(16)
+MONITOR_ROW = 15
+BOARD = 0xAAAA  # checkerboard of the odd monitor row
+
+
+def search_body(supply, stop_ns=1250):
+    """The IP from power-up through the search, with the user port held idle."""
+    half = supply / 2
+    q = " ".join(f"q{bit}" for bit in BITS)
+    return f"""
+.include $ROOT/build/benches/powerup_top.ic
+.include $ROOT/benches/bringup.spice
+xidle idle vbench 0 sg13g2_tielo
+xdut clk rst_n idle idle idle idle idle idle {' '.join('idle' for _ in BITS)} {q} ready cal_fail cal_clip cal_floor code0 code1 code2 code3 vref vwl vdd vdda 0 lunwl_selftrim
+{chr(10).join(f'xl{net} {net} 0 cparasitic c=3f' for net in q.split() + ['ready', 'cal_fail', 'cal_clip', 'cal_floor', 'code0', 'code1', 'code2', 'code3'])}
+.control
+set num_threads=1
+set xtrtol=7
+save v(rst_n) v(ready) v(vwl) v(code0) v(code1) v(code2) v(code3) v(cal_fail) v(cal_clip) v(cal_floor)
+tran 0.5n {stop_ns}n
+meas tran t_release when v(rst_n)={half} rise=1
+meas tran t_ready when v(ready)={half} rise=1
+meas tran vwl_end find v(vwl) at={stop_ns - 5}n
+{chr(10).join(f'meas tran bit{bit}_end find v(code{bit}) at={stop_ns - 5}n' for bit in range(4))}
+{chr(10).join(f'meas tran {flag}_end find v({flag}) at={stop_ns - 5}n' for flag in ('cal_fail', 'cal_clip', 'cal_floor'))}
+.endc
+"""
+
+
+def search_result(found, supply):
+    """(code, settled vwl, flags) after the search, or None when ready never rose."""
+    if "t_ready" not in found:
+        return None
+    code = sum((value > supply / 2) << bit for bit, value in enumerate(spicerun.need(found, *(f"bit{bit}_end" for bit in range(4)))))
+    flags = {flag: int(found[f"{flag}_end"] > supply / 2) for flag in ("cal_fail", "cal_clip", "cal_floor") if f"{flag}_end" in found}
+    return code, spicerun.need(found, "vwl_end")[0], flags
+
+
+def levels_body():
+    """wl_dac and wl_regulator with 17 idle row drivers, at every code by operating point."""
+    lines = [
+        "vdd vdd 0 {vdd}",
+        "vref vref_source 0 {vref}",
+        "rref vref_source vref 100",
+        "xdac vref code0 code1 code2 code3 vdac vdd 0 wl_dac",
+        "xregulator vdac vwl vwl vdd 0 wl_regulator",
+        "xidle idle vdd 0 sg13g2_tielo",
+    ]
+    lines += [f"xrd{row} idle idle idle wl{row} vwl vdd 0 row_driver" for row in range(17)]
+    lines += [f"xcw{row} wl{row} 0 cparasitic c=10f" for row in range(17)]
+    for bit in range(4):
+        lines.append(f"vcode{bit} code_source{bit} 0 0")
+        lines.append(f"xcode{bit} code{bit} code_source{bit} vdd 0 sg13g2_buf_1")
+    lines += [".control", "set num_threads=1"]
+    for code in range(16):
+        for bit in range(4):
+            lines.append(f"alter vcode{bit} dc = {'{vdd}' if code >> bit & 1 else 0}")
+        lines += ["op", f"let level{code} = v(vwl)", f"print level{code}"]
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def write_body(trial):
+    """The macro at code 15 with vref at the trial level: write the checkerboard, its inverse and the
+    checkerboard again into the monitor row, and read every cell's q at the end of each write cycle."""
+    d_odd = "pwl(0 {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})"
+    d_even = "pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)"
+    lines = [
+        ".include $ROOT/build/benches/powerup_macro.ic",
+        "vdd vdd 0 {vdd}",
+        "vdda vdda 0 {vdd}",
+        "vbench vbench 0 {vdd}",
+        f"vref vref_source 0 {trial:.6f}",
+        "rref vref_source vref 100",
+        "vrst rst_source 0 pwl(0 0 12n 0 12.1n {vdd})",
+        "xrst rst_n rst_source vbench 0 sg13g2_buf_2",
+        "vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 4.9n 10n)",
+        "xclk clk clk_source vbench 0 sg13g2_buf_8",
+        "xhigh high vbench 0 sg13g2_tiehi",
+        f"vodd odd_source 0 {d_odd}",
+        f"veven even_source 0 {d_even}",
+        "xodd odd odd_source vbench 0 sg13g2_buf_4",
+        "xeven even even_source vbench 0 sg13g2_buf_4",
+    ]
+    data = " ".join("odd" if BOARD >> bit & 1 else "even" for bit in BITS)
+    q = " ".join(f"q{bit}" for bit in BITS)
+    lines.append(f"xdut clk rst_n high high high high high high {data} {q} high high high high vref vwl vdd vdda 0 lunwl_macro")
+    lines += [f"xl{bit} q{bit} 0 cparasitic c=5f" for bit in BITS]
+    lines += [".control", "set num_threads=1", f"save v(vwl) {' '.join(f'v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q)' for bit in BITS)}",
+              "tran 0.2n 50n", "meas tran vwl_settled find v(vwl) at=19n"]
+    for cycle, moment in enumerate((29, 39, 49)):
+        for bit in BITS:
+            lines.append(f"meas tran c{cycle}b{bit} find v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q) at={moment}n")
+    lines.append(".endc")
+    return "\n".join(lines)
+
+
+def writes(found, supply):
+    """Whether all three writes of write_body landed in every cell."""
+    words = (BOARD, ~BOARD & 0xFFFF, BOARD)
+    names = [(f"c{cycle}b{bit}", bool(word >> bit & 1)) for cycle, word in enumerate(words) for bit in BITS]
+    levels = spicerun.need(found, *(name for name, _ in names))
+    return all((level > supply / 2) == wanted for level, (_, wanted) in zip(levels, names))
+
+
+def minimum_writing_level(trial, low, high, resolution):
+    """Bisect the lowest level that writes. trial(level) gives (writes, settled vwl).
+
+    Returns the settled vwl of the lowest passing trial, or None when the range
+    does not hold the threshold (high fails, or low already writes).
+    """
+    passed, settled = trial(high)
+    if not passed:
+        return None
+    failed, _ = trial(low)
+    if failed:
+        return None
+    best = settled
+    while high - low > resolution:
+        middle = (low + high) / 2
+        passed, settled = trial(middle)
+        if passed:
+            high, best = middle, settled
+        else:
+            low = middle
+    return best
+
+
+def largest_step(levels):
+    if len(levels) < 2:
+        raise ValueError("fewer than two levels")
+    return max(abs(b - a) for a, b in zip(levels, levels[1:]))
+
+
+def main():
+    supply = float(spicerun.environment("SIGNOFF_VDD"))
+    out = {}
+
+    found = spicerun.values(spicerun.run("levels", spicerun.deck("trim levels", levels_body(), levels=False)))
+    levels = spicerun.need(found, *(f"level{code}" for code in range(16)))
+    out["level0_mv"] = 1e3 * levels[0]
+    out["level15_mv"] = 1e3 * levels[15]
+    out["step_max_mv"] = 1e3 * largest_step(levels)
+    out["headroom_mv"] = 1e3 * (supply - levels[15])
+
+    found = spicerun.values(spicerun.run("search", spicerun.deck("trim search", search_body(supply))))
+    result = search_result(found, supply)
+    if result is not None:
+        code, settled, flags = result
+        out["code"] = code
+        out["vwl_search_mv"] = 1e3 * settled
+        out.update(flags)
+
+    count = [0]
+
+    def trial(level):
+        count[0] += 1
+        found = spicerun.values(spicerun.run(f"write{count[0]}", spicerun.deck("trim write", write_body(level))))
+        return writes(found, supply), spicerun.need(found, "vwl_settled")[0]
+
+    lowest = minimum_writing_level(trial, 0.45, supply - 0.08, 0.001)
+    out["write_trials"] = count[0]
+    if lowest is not None:
+        out["w_mv"] = 1e3 * lowest
+        out["span_low_mv"] = 1e3 * (lowest - levels[0])
+        out["span_high_mv"] = 1e3 * (levels[15] - lowest)
+        if result is not None:
+            out["margin_mv"] = 1e3 * (levels[result[0]] - lowest)
+
+    for name, value in out.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except spicerun.SpiceError as error:
+        sys.exit(f"trim: {error}")

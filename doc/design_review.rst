@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and saw only the specification and the plan. Each finding below names the case
+that fails, its severity, the fix taken into the design, and the bench or test
+that covers it now. A second reading of the plan and the specification found
+two more cases (R1 and R2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - rst_n released at the end of the supply ramp while vwl is still
+       rising. The first probes then run below their levels, fail, and the
+       search picks code 14 or 15, far above the minimum writing level.
+     - high
+     - rst_n must stay low until 500 ns after vdd is in range. Every bench
+       that runs the search ramps the supply in 100 ns and releases rst_n
+       502 ns later. The pattern bench prints vwl at release against the
+       code 15 level (vwl_release_gap_mv).
+     - pattern, trim and rsnm benches, startup row
+   * - DR2
+     - An access to row r is followed by one to row r+1 with opposite data.
+       If the input latches open while wl_en is still falling, row r+1's
+       word line pulses against bit lines still driven for row r.
+     - medium
+     - The latch gate and the precharge gate are both clk or wl_en, so
+       neither opens before the word line enable has fallen. Every delay on
+       wl_en is on its rising edge only.
+     - pattern bench (adjacent rows hold opposite data), bits_ok
+   * - DR3
+     - A NAND-only 2-to-4 predecoder gives active-low lines, and NAND row
+       gates on them select the wrong rows.
+     - low
+     - The predecoder is NAND2 and inverter, active high.
+     - pattern bench, which addresses all 16 rows
+   * - DR4
+     - After the step from code 15 to code 7, vwl is still up to 10 mV high
+       because the pass device only sources. A cell that writes only 8 mV
+       above level 7 passes falsely.
+     - medium
+     - A bleed of about 30 uA pulls vwl down. lunwl_ctrl waits 4 cycles
+       after a step of four codes or more and 3 otherwise.
+     - step bench (8-code downward step, settle8_ns), level_margin row
+   * - DR5
+     - The minimum writing level sits between codes 14 and 15. The search
+       then picks code 15 with one guard step and no flag, and a level
+       above code 15 leaves code 15 untested.
+     - medium
+     - A fifth probe tests code 15 when the first four fail. cal_clip is
+       set when c + 2 exceeds 15. The cell is sized so that the minimum
+       writing level lies inside codes 1 to 12.
+     - logic testbench cases (never writes, only 15 writes, c = 14), trim
+       bench at sf_cold
+   * - DR6
+     - The chosen level follows the worst of the monitor row's 32 half
+       cells while the array needs the worst of 512. The gap averages
+       21 mV and no bench sees it.
+     - medium
+     - A make target writes every cell of the array at each rsnm sample's
+       chosen level and reports the worst cell against the monitor row.
+     - write-yield make target (not built yet, listed as pending)
+   * - DR7
+     - The dout latches and the saved-data register are unknown through
+       reset, so the reset test fails.
+     - medium
+     - rst_n clears the output latches in the sense amplifiers and every
+       register of lunwl_ctrl.
+     - logic testbench (unknown outputs), pattern bench (dout_release_ones)
+   * - DR8
+     - At fs_hot the minimum writing level lies below code 0, and at
+       sf_cold above code 12. The level follows the supply and the
+       temperature while the codes follow vref.
+     - high
+     - The minimum writing level was measured at fs_hot and sf_cold first,
+       and the tap offset and the pull-up length were set from it.
+     - trim bench at every corner: span_low, span_high, level_margin
+   * - DR9
+     - At ff_hot with only the bleed flowing, the vwl pole and the OTA's
+       Miller pole both fall below the crossover.
+     - medium
+     - 60 uA for the regulator with a 30 uA bleed, crossover about 15 MHz,
+       Miller capacitors only around inverting stages, compensation set
+       from a broken-loop ac analysis with the real load.
+     - loop row at every corner
+   * - DR10
+     - A monitor-row write at ff_hot takes 22 to 25 fC of word-line charge,
+       which droops 0.9 pF of decoupling by 25 mV, so the search writes
+       about a step below the static level.
+     - medium
+     - 2 pF of cmim on vwl, with the bleed sized for it.
+     - step bench with a word line switching (droop_mv), pattern bench
+       (droop_mv)
+   * - DR11
+     - The pattern bench needs 131 cycles, over the 30-minute default run
+       limit.
+     - high
+     - Writes and reads are interleaved so that supply current needs no
+       extra cycles, code levels are taken by operating point, long benches
+       set minutes = 90, faults go on short benches. The simulation rate
+       was measured first.
+     - CI wall time of each run
+   * - DR12
+     - Code 0 to 1 at ss_cold: the transmission gate's NMOS has no drive
+       and an NMOS input pair has about 0.1 V for its tail.
+     - medium
+     - One level of 16 switches with the PMOS sized for at most 10 kOhm,
+       an OTA input pair in weak inversion with a low-headroom tail.
+     - step bench (code 0 to 1), step_size row
+   * - DR13
+     - The trim bench would force vwl with a source, which hides the droop
+       that the search sees.
+     - medium
+     - The trim bench holds code 15 and trims vref, so the real regulator
+       sets the level, and records the settled vwl at the threshold.
+     - trim bench
+   * - DR14
+     - The precharge sat on vdd in one place and vdda in another, and the
+       supply current left out the logic without saying so.
+     - low
+     - The precharge is on vdda. The supply current figure states that it
+       leaves out lunwl_ctrl, which draws nothing in ngspice.
+     - standby and pattern benches, datasheet
+   * - R1
+     - A dead address line (addr[3] miswired so that rows 8 to 15 select
+       rows 0 to 7) passes a pattern that writes row k and then reads row
+       k-1, because every read comes before the alias is overwritten. So
+       can two word lines rising together.
+     - high
+     - The pattern bench writes the checkerboard into every row first, then
+       reads each row just before writing its inverse, and reads every
+       inverse last. An aliased row is then read after its alias was
+       inverted.
+     - pattern bench, unit test of the pattern order against aliased and
+       doubled rows
+   * - R2
+     - The user port could be read as passed through or as registered, and
+       the read latency differs by one cycle between the two.
+     - medium
+     - lunwl_ctrl registers the user port on the falling edge. Setup and
+       hold are to that edge, the access runs at the next rising edge, and
+       the 4.0 ns read access counts from that rising edge.
+     - logic testbench (user read and write after ready), datasheet timing

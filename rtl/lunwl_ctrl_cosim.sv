@@ -1,0 +1,36 @@
+`timescale 1ns / 1ps
+
+// ngspice d_cosim fills the ports in declaration order, most significant bit
+// first, so the instance sees one 40-bit input list in[39:0] and one 30-bit
+// output list out[29:0]. The input is split in two ports because the Icarus
+// shim (ivlng) carries at most 32 bits a port and drops the rest.
+module lunwl_ctrl_cosim (
+  input  logic [15:0] in_dout,
+  input  logic [23:0] in_port,
+  output logic [29:0] out
+);
+
+  logic [39:0] in;
+
+  assign in = {in_dout, in_port};
+
+  lunwl_ctrl ctrl (
+    .clk       (in[0]),
+    .rst_n     (in[1]),
+    .en        (in[2]),
+    .we        (in[3]),
+    .addr      (in[7:4]),
+    .din       (in[23:8]),
+    .m_dout    (in[39:24]),
+    .m_en      (out[0]),
+    .m_we      (out[1]),
+    .m_addr    (out[5:2]),
+    .m_din     (out[21:6]),
+    .code      (out[25:22]),
+    .ready     (out[26]),
+    .cal_fail  (out[27]),
+    .cal_clip  (out[28]),
+    .cal_floor (out[29])
+  );
+
+endmodule

@@ -1,0 +1,123 @@
+import os
+import tempfile
+import unittest
+
+from benches import rsnm, spicerun, trim
+
+
+class Bisection(unittest.TestCase):
+    def trial_with(self, threshold, droop=0.004):
+        calls = []
+
+        def trial(level):
+            calls.append(level)
+            return level >= threshold, level - droop
+        return trial, calls
+
+    def test_finds_threshold(self):
+        trial, calls = self.trial_with(0.7731)
+        found = trim.minimum_writing_level(trial, 0.45, 1.24, 0.001)
+        self.assertAlmostEqual(found, 0.7731 - 0.004, delta=0.0011)
+        self.assertLessEqual(len(calls), 12)
+
+    def test_reports_settled_level_not_trial(self):
+        trial, _ = self.trial_with(0.9, droop=0.02)
+        self.assertAlmostEqual(trim.minimum_writing_level(trial, 0.45, 1.24, 0.001), 0.88, delta=0.0011)
+
+    def test_out_of_range_gives_none(self):
+        trial, _ = self.trial_with(1.3)
+        self.assertIsNone(trim.minimum_writing_level(trial, 0.45, 1.24, 0.001))
+        trial, _ = self.trial_with(0.3)
+        self.assertIsNone(trim.minimum_writing_level(trial, 0.45, 1.24, 0.001))
+
+
+class Levels(unittest.TestCase):
+    def test_largest_step_either_order(self):
+        levels = [0.643 + 0.0238 * code for code in range(16)]
+        levels[9] += 0.004
+        self.assertAlmostEqual(trim.largest_step(levels), 0.0278, delta=1e-6)
+        self.assertAlmostEqual(trim.largest_step(list(reversed(levels))), 0.0278, delta=1e-6)
+
+    def test_writes_checks_every_bit(self):
+        found = {}
+        for cycle, word in enumerate((0xAAAA, 0x5555, 0xAAAA)):
+            for bit in range(16):
+                found[f"c{cycle}b{bit}"] = 1.2 if word >> bit & 1 else 0.0
+        self.assertTrue(trim.writes(found, 1.2))
+        found["c1b2"] = 0.0
+        self.assertFalse(trim.writes(found, 1.2))
+        del found["c2b15"]
+        with self.assertRaises(spicerun.SpiceError):
+            trim.writes(found, 1.2)
+
+    def test_search_result(self):
+        found = {"t_ready": 1.07e-6, "bit0_end": 1.2, "bit1_end": 0.0, "bit2_end": 1.2, "bit3_end": 0.0,
+                 "vwl_end": 0.81, "cal_fail_end": 0.0, "cal_clip_end": 0.0, "cal_floor_end": 1.2}
+        code, level, flags = trim.search_result(found, 1.2)
+        self.assertEqual(code, 5)
+        self.assertEqual(level, 0.81)
+        self.assertEqual(flags["cal_floor"], 1)
+        del found["t_ready"]
+        self.assertIsNone(trim.search_result(found, 1.2))
+
+
+class Log(unittest.TestCase):
+    def test_values_and_problems(self):
+        log = "level0 = 6.43e-01\nlevel1=0.667\nnoise = text\nvwl_end                =  8.1e-01\n"
+        self.assertEqual(spicerun.values(log), {"level0": 0.643, "level1": 0.667, "vwl_end": 0.81})
+        self.assertEqual(spicerun.problems(log), [])
+        self.assertTrue(spicerun.problems("doAnalyses: TRAN:  Timestep too small; time = 1e-9"))
+        self.assertTrue(spicerun.problems("Error: no such vector v(vwl)"))
+
+    def test_need_fails_on_missing(self):
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.need({"a": 1.0}, "a", "b")
+
+    def test_run_fails_on_bad_deck(self):
+        folder = tempfile.mkdtemp()
+        with self.assertRaises(spicerun.SpiceError):
+            spicerun.run("bad", "bad deck\nx1 a b nosuchmodel\n.control\nop\n.endc\n.end\n", folder)
+
+    def test_deck_needs_signoff(self):
+        saved = os.environ.pop("SIGNOFF_HEADER", None)
+        try:
+            with self.assertRaises(spicerun.SpiceError):
+                spicerun.deck("t", "")
+        finally:
+            if saved is not None:
+                os.environ["SIGNOFF_HEADER"] = saved
+
+
+CELL = """* bitcell
+.subckt bitcell bl blb wl vdda vss
+XM1 q qb vdda vdda sg13_lv_pmos w=0.15u l=0.2u ng=1 m=1
+XM2 qb q vdda vdda sg13_lv_pmos w=0.15u l=0.2u ng=1 m=1
+XM3 q qb vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+XM4 qb q vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1
+XM5 bl wl q vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XM6 blb wl qb vss sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+.ends
+"""
+
+
+class Butterfly(unittest.TestCase):
+    def test_cuts_four_gates(self):
+        cell = rsnm.butterfly_cell(CELL)
+        lines = cell.splitlines()
+        self.assertEqual(lines[0], ".subckt bitcell_butterfly bl blb wl vdda vss sweep q qb")
+        self.assertIn("XM1 q sweep vdda vdda", cell)
+        self.assertIn("XM4 qb sweep vss vss", cell)
+        self.assertIn("XM5 bl wl q vss", cell)
+        self.assertEqual(cell.count("sweep"), 5)
+
+    def test_refuses_other_cells(self):
+        with self.assertRaises(spicerun.SpiceError):
+            rsnm.butterfly_cell(CELL.replace("bitcell bl blb", "bitcell blb bl"))
+        with self.assertRaises(spicerun.SpiceError):
+            rsnm.butterfly_cell(CELL.replace("XM2 qb q", "XM2 qb n1"))
+        with self.assertRaises(spicerun.SpiceError):
+            rsnm.butterfly_cell("* empty\n")
+
+
+if __name__ == "__main__":
+    unittest.main()
