@@ -95,7 +95,7 @@ def write_body(trial):
     lines.append(f"xdut clk rst_n high high high high high high {data} {q} high high high high vref vwl vdd vdda 0 lunwl_macro")
     lines += [f"xl{bit} q{bit} 0 cparasitic c=5f" for bit in BITS]
     lines += [".control", "set num_threads=1", f"save v(vwl) {' '.join(f'v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q)' for bit in BITS)}",
-              "tran 0.2n 50n", "meas tran vwl_settled find v(vwl) at=19n"]
+              "tran 0.5n 50n", "meas tran vwl_settled find v(vwl) at=19n"]
     for cycle, moment in enumerate((29, 39, 49)):
         for bit in BITS:
             lines.append(f"meas tran c{cycle}b{bit} find v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q) at={moment}n")
@@ -134,6 +134,13 @@ def minimum_writing_level(trial, low, high, resolution):
     return best
 
 
+def search_window(levels, code, supply):
+    """Bisection range around the minimum writing level that a search ending at code implies."""
+    low = levels[max(code - 4, 0)] - 0.03
+    high = min(levels[min(code, 15)] + 0.03, supply - 0.08)
+    return low, high
+
+
 def largest_step(levels):
     if len(levels) < 2:
         raise ValueError("fewer than two levels")
@@ -166,7 +173,14 @@ def main():
         found = spicerun.values(spicerun.run(f"write{count[0]}", spicerun.deck("trim write", write_body(level))))
         return writes(found, supply), spicerun.need(found, "vwl_settled")[0]
 
-    lowest = minimum_writing_level(trial, 0.45, supply - 0.08, 0.001)
+    # start next to the searched code and fall back to the whole range when the
+    # threshold lies outside, so that a wrong search can't bias the bisection
+    lowest = None
+    if result is not None:
+        low, high = search_window(levels, result[0], supply)
+        lowest = minimum_writing_level(trial, low, high, 0.002)
+    if lowest is None:
+        lowest = minimum_writing_level(trial, 0.45, supply - 0.08, 0.002)
     out["write_trials"] = count[0]
     if lowest is not None:
         out["w_mv"] = 1e3 * lowest

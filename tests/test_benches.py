@@ -31,6 +31,22 @@ class Bisection(unittest.TestCase):
         self.assertIsNone(trim.minimum_writing_level(trial, 0.45, 1.24, 0.001))
 
 
+class Window(unittest.TestCase):
+    levels = [0.643 + 0.0238 * code for code in range(16)]
+
+    def test_spans_the_codes_below_the_choice(self):
+        low, high = trim.search_window(self.levels, 10, 1.2)
+        self.assertAlmostEqual(low, self.levels[6] - 0.03, delta=1e-9)
+        self.assertAlmostEqual(high, self.levels[10] + 0.03, delta=1e-9)
+        self.assertLess(low, high)
+
+    def test_clamped_at_both_ends(self):
+        low, _ = trim.search_window(self.levels, 2, 1.2)
+        self.assertAlmostEqual(low, self.levels[0] - 0.03, delta=1e-9)
+        _, high = trim.search_window(self.levels, 15, 1.08)
+        self.assertAlmostEqual(high, 1.0, delta=1e-9)
+
+
 class Levels(unittest.TestCase):
     def test_largest_step_either_order(self):
         levels = [0.643 + 0.0238 * code for code in range(16)]
