@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL := rtl/lunwl_ctrl.sv rtl/lunwl_ctrl_cosim.sv
 
-.PHONY: all netlist rtl test signoff check pattern clean
+.PHONY: all netlist rtl test signoff check pattern plots clean
 all: netlist rtl
 
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/
@@ -56,3 +56,9 @@ $(BUILD)/benches/powerup_top.ic: benches/powerup.py
 $(BUILD)/benches/powerup_macro.ic: benches/powerup.py
 	@mkdir -p $(BUILD)/benches
 	python3 benches/powerup.py xdut.xarray > $@
+
+# datasheet plots from a sign-off run folder; matplotlib lives in a venv under build/
+RUN ?= $(BUILD)/signoff
+plots:
+	@test -x $(BUILD)/venv/bin/python || { python3 -m venv $(BUILD)/venv && $(BUILD)/venv/bin/pip install -q matplotlib; }
+	$(BUILD)/venv/bin/python doc/plots.py $(RUN)

@@ -73,3 +73,57 @@ Crossover at ss_cold and code 15
 Resistor body node
    The kit's rppd symbol ties its body to ``sub!``, which has no DC path in
    the benches. Every resistor body is tied to vss.
+
+Bit cell and code range
+-----------------------
+
+Minimum writing level over the corners
+   The tap offset (27 of 42 units) and the pull-up (1.5 um by 3 um) were
+   checked against the minimum writing level W of one cell before the
+   regulator existed. The bench drove the word line from a fixed level
+   through the project's row driver and wrote through the write driver and
+   precharge, with 20 fF bit lines, and counted a write only if the cell was
+   past half the supply when the next word line rose. W was bisected to
+   2 mV, both directions, on nominal devices.
+
+   ======== ======== ===================
+   Corner   W (V)    position in codes
+   ======== ======== ===================
+   tt       0.797    6.5
+   ss_cold  0.838    7.9
+   ff_hot   0.751    4.9
+   sf_cold  0.895    11.0
+   fs_hot   0.717    2.8
+   ======== ======== ===================
+
+   W lies inside codes 1 to 12 at every corner, with the least room at
+   sf_cold (one code). Six other pull-ups were tried. A longer pull-up
+   (5 um) did not write at any level up to the supply, because its gate
+   load on the storage nodes (about 40 fF) slows the flip more than its
+   weaker current helps. Narrow pull-ups (0.15 to 0.6 um) lowered W by
+   seven codes and spread it over 10 to 11 codes, which leaves no room in
+   the 11-code window, or else needs the whole ladder moved below 0.5 V. The
+   offset and pull-up were kept. The pull-up to access strength ratio is
+   0.13 rather than the planned 0.5, because a stronger pull-up moves W
+   above the range.
+
+   The static read SNM of the kept cell, nominal devices, at the code the
+   search picks, was 258 mV at fs_hot and 326 mV at tt.
+
+Slow flip near the minimum writing level
+   Near W the storage nodes cross only slightly before the word line falls
+   and take several nanoseconds to reach the rails, because of the long
+   pull-up's gate load. A column bench that judged the state 4.4 ns after the
+   word line fell reported a failed write at fs_hot and 0.72 V that had in
+   fact landed by the next access. The search judges a write by reading it
+   back in a later cycle, as the benches now do.
+
+Analog step rejected after a logic event
+   The rsnm search at fs_hot stopped on the Icarus shim's message "time
+   reversal in Icarus Shim VPI" at a falling clock edge. ngspice had
+   rejected a time step after the logic had taken the edge. The search
+   itself finished correctly (47 cycles, code 5), but a replayed edge could
+   clock the search logic twice. The co-simulation wrapper now drops a clock
+   change within 100 ps of the previous one, the time precision is 10 ps so
+   that reversals shorter than a tick pass silently, and the command benches
+   no longer count the shim's message as a failed run.

@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 // maximum word-line voltage margin (MWLV) search after "6T CMOS SRAM Stability
 // in Nanoelectronic Era: From Metrics to Built-in Monitoring", 3.2.2.1 and 4.2

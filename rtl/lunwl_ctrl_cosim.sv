@@ -1,4 +1,4 @@
-`timescale 1ns / 1ps
+`timescale 1ns / 10ps
 
 // ngspice d_cosim fills the ports in declaration order, most significant bit
 // first, so the instance sees one 40-bit input list in[39:0] and one 30-bit
@@ -14,8 +14,20 @@ module lunwl_ctrl_cosim (
 
   assign in = {in_dout, in_port};
 
+  // ngspice can reject a time step after Icarus has already taken a clock
+  // edge, and the edge then arrives again; a clock change within 100 ps of the
+  // last one is dropped so that the search logic never sees a second edge
+  logic    clk = 1'b0;
+  realtime clk_changed = -1.0;
+
+  always @(in[0])
+    if ($realtime - clk_changed > 0.1) begin
+      clk         = in[0];
+      clk_changed = $realtime;
+    end
+
   lunwl_ctrl ctrl (
-    .clk       (in[0]),
+    .clk       (clk),
     .rst_n     (in[1]),
     .en        (in[2]),
     .we        (in[3]),

@@ -84,6 +84,9 @@ class Log(unittest.TestCase):
         self.assertEqual(spicerun.problems(log), [])
         self.assertTrue(spicerun.problems("doAnalyses: TRAN:  Timestep too small; time = 1e-9"))
         self.assertTrue(spicerun.problems("Error: no such vector v(vwl)"))
+        shim = "Error: time reversal (9.05171e-07->9.051687459e-07) in Icarus Shim VPI!"
+        self.assertEqual(spicerun.problems(shim), [])
+        self.assertTrue(spicerun.problems(shim + "\nError: no such vector v(vwl)"))
 
     def test_need_fails_on_missing(self):
         with self.assertRaises(spicerun.SpiceError):

@@ -1,0 +1,70 @@
+"""Datasheet plots from the waveform files of a sign-off run (make plots RUN=folder)."""
+
+import glob
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+from benches import measure  # noqa: E402
+
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "img")
+
+
+def one(pattern):
+    found = sorted(glob.glob(pattern, recursive=True))
+    if not found:
+        raise SystemExit(f"plots: nothing matches {pattern}")
+    return found[0]
+
+
+def search(run):
+    path = one(os.path.join(run, "**", "pattern", "tt", "pattern.txt"))
+    table = measure.read_table(path)
+    time = [1e9 * t for t in measure.column(table, "time")]
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.0))
+    top.plot(time, measure.column(table, "v(vwl)"), linewidth=0.8)
+    top.set_ylabel("vwl (V)")
+    top.set_ylim(0.6, 1.1)
+    top.grid(alpha=0.3)
+    bottom.plot(time, measure.column(table, "v(rst_n)"), label="rst_n", linewidth=0.8)
+    bottom.plot(time, measure.column(table, "v(ready)"), label="ready", linewidth=0.8)
+    bottom.set_ylabel("V")
+    bottom.set_xlabel("time (ns)")
+    bottom.legend(loc="center right", fontsize=8)
+    bottom.grid(alpha=0.3)
+    top.set_xlim(550, 1250)
+    top.set_title("Search at tt, schematic", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "search_tt.png"), dpi=90)
+
+
+def butterfly(run):
+    path = one(os.path.join(run, "**", "rsnm", "fs_hot*", "butterfly.txt"))
+    table = measure.read_table(path)
+    sweep = measure.column(table, "v-sweep")
+    figure, axes = plt.subplots(figsize=(4.0, 4.0))
+    axes.plot(sweep, measure.column(table, "v(q)"), linewidth=0.8)
+    axes.plot(measure.column(table, "v(qb)"), sweep, linewidth=0.8)
+    axes.set_xlabel("q (V)")
+    axes.set_ylabel("qb (V)")
+    axes.set_title("Read butterfly at the chosen level, fs_hot", fontsize=10)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "butterfly_fs_hot.png"), dpi=90)
+
+
+def main():
+    if len(sys.argv) != 2:
+        raise SystemExit("usage: plots.py RUN_FOLDER")
+    os.makedirs(OUT, exist_ok=True)
+    search(sys.argv[1])
+    butterfly(sys.argv[1])
+
+
+if __name__ == "__main__":
+    main()
