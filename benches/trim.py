@@ -135,9 +135,15 @@ def minimum_writing_level(trial, low, high, resolution):
 
 
 def search_window(levels, code, supply):
-    """Bisection range around the minimum writing level that a search ending at code implies."""
-    low = levels[max(code - 4, 0)] - 0.03
-    high = min(levels[min(code, 15)] + 0.03, supply - 0.08)
+    """Bisection range around the minimum writing level that a search ending at code implies.
+
+    The search chose code = c + 2, with c the lowest code that wrote, so the
+    threshold lies between the levels of c - 1 and c, less the droop that the
+    search saw. Each whole-macro trial costs minutes, so the range is kept to
+    these two codes and 10 mV either side.
+    """
+    low = levels[max(code - 3, 0)] - 0.01
+    high = min(levels[max(code - 2, 0)] + 0.01, supply - 0.08)
     return low, high
 
 
@@ -178,9 +184,9 @@ def main():
     lowest = None
     if result is not None:
         low, high = search_window(levels, result[0], supply)
-        lowest = minimum_writing_level(trial, low, high, 0.002)
+        lowest = minimum_writing_level(trial, low, high, 0.004)
     if lowest is None:
-        lowest = minimum_writing_level(trial, 0.45, supply - 0.08, 0.002)
+        lowest = minimum_writing_level(trial, 0.45, supply - 0.08, 0.004)
     out["write_trials"] = count[0]
     if lowest is not None:
         out["w_mv"] = 1e3 * lowest

@@ -36,15 +36,16 @@ class Window(unittest.TestCase):
 
     def test_spans_the_codes_below_the_choice(self):
         low, high = trim.search_window(self.levels, 10, 1.2)
-        self.assertAlmostEqual(low, self.levels[6] - 0.03, delta=1e-9)
-        self.assertAlmostEqual(high, self.levels[10] + 0.03, delta=1e-9)
+        self.assertAlmostEqual(low, self.levels[7] - 0.01, delta=1e-9)
+        self.assertAlmostEqual(high, self.levels[8] + 0.01, delta=1e-9)
         self.assertLess(low, high)
 
     def test_clamped_at_both_ends(self):
-        low, _ = trim.search_window(self.levels, 2, 1.2)
-        self.assertAlmostEqual(low, self.levels[0] - 0.03, delta=1e-9)
-        _, high = trim.search_window(self.levels, 15, 1.08)
-        self.assertAlmostEqual(high, 1.0, delta=1e-9)
+        low, high = trim.search_window(self.levels, 2, 1.2)
+        self.assertAlmostEqual(low, self.levels[0] - 0.01, delta=1e-9)
+        self.assertAlmostEqual(high, self.levels[0] + 0.01, delta=1e-9)
+        _, high = trim.search_window(self.levels, 15, 1.02)
+        self.assertAlmostEqual(high, 0.94, delta=1e-9)
 
 
 class Levels(unittest.TestCase):
