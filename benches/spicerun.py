@@ -28,7 +28,7 @@ def environment(name):
 LOGIC = "build/rtl/lunwl_ctrl.vvp"
 
 
-def deck(title, body, levels=True):
+def deck(title, body, levels=True, edit=None):
     """A deck with the corner's header, the cells under test and, optionally, the levels above them.
 
     The levels are copied in, because the co-simulated logic is named from the
@@ -39,7 +39,8 @@ def deck(title, body, levels=True):
     if levels:
         for level in LEVELS:
             with open(os.path.join(ROOT, level)) as handle:
-                lines.append(handle.read().replace(f"$ROOT/{LOGIC}", os.path.basename(LOGIC)))
+                text = handle.read().replace(f"$ROOT/{LOGIC}", os.path.basename(LOGIC))
+            lines.append(edit(level, text) if edit else text)
     return "\n".join(lines + [body.replace("$ROOT", ROOT), ".end", ""])
 
 

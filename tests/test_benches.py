@@ -141,3 +141,40 @@ class Butterfly(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class MonitorSlice(unittest.TestCase):
+    cell = "\n".join([
+        ".subckt bitcell bl blb wl vdda vss",
+        "XM1 q qb vdda vdda sg13_lv_pmos w=1.5u l=3u",
+        "XM2 q qb vss vss sg13_lv_nmos w=0.45u l=0.13u",
+        "XM5 bl wl q vss sg13_lv_nmos w=0.3u l=0.18u",
+        "XM6 blb wl qb vss sg13_lv_nmos w=0.3u l=0.18u",
+        ".ends",
+    ])
+    array = "\n".join(f"xrow{row} wl{row} " + " ".join(f"bl{bit} blb{bit}" for bit in range(16)) + " vdda vss array_row"
+                      for row in range(16))
+
+    def test_only_the_monitor_row_stays_whole(self):
+        rows = [line for line in rsnm.monitor_slice(self.cell, self.array).splitlines() if line.startswith("xrow")]
+        self.assertEqual(len(rows), 16)
+        self.assertTrue(rows[15].endswith(" array_row"))
+        self.assertTrue(rows[0].endswith(" array_access_row0"))
+        self.assertTrue(rows[1].endswith(" array_access_row1"))
+        self.assertTrue(rows[14].endswith(" array_access_row0"))
+
+    def test_access_devices_hold_opposite_levels(self):
+        text = rsnm.monitor_slice(self.cell, self.array)
+        self.assertIn("XM5 bl wl vss vss", text)
+        self.assertIn("XM6 blb wl vdda vss", text)
+        self.assertIn("XM5 bl wl vdda vss", text)
+        self.assertIn("XM6 blb wl vss vss", text)
+        self.assertNotIn("XM1", text)
+
+    def test_missing_rows_or_cell_fail(self):
+        with self.assertRaises(spicerun.SpiceError):
+            rsnm.monitor_slice(self.cell, self.array.replace("xrow15", "xrowx"))
+        with self.assertRaises(spicerun.SpiceError):
+            rsnm.monitor_slice(self.cell.replace("XM6 blb wl", "XM6 blb q"), self.array)
+        with self.assertRaises(spicerun.SpiceError):
+            rsnm.monitor_slice("", self.array)
