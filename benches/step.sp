@@ -9,9 +9,9 @@ vdda vdda 0 {vdd}
 vref vref_source 0 {vref}
 rref vref_source vref 100
 
-* codes 2, 3, 2, 12, 13, 12, 4, 0, 1, 8 at 0, 100, 180, 260, 360, 440, 520, 620, 700 and 780 ns
-vc0 c0_source 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 360n 0 360.1n {vdd} 440n {vdd} 440.1n 0 700n 0 700.1n {vdd} 780n {vdd} 780.1n 0)
-vc1 c1_source 0 pwl(0 {vdd} 260n {vdd} 260.1n 0)
+* codes 2, 3, 2, 15, 14, 15, 7, 0, 1, 8 at 0, 100, 180, 260, 360, 440, 520, 620, 700 and 780 ns
+vc0 c0_source 0 pwl(0 0 100n 0 100.1n {vdd} 180n {vdd} 180.1n 0 260n 0 260.1n {vdd} 360n {vdd} 360.1n 0 440n 0 440.1n {vdd} 620n {vdd} 620.1n 0 700n 0 700.1n {vdd} 780n {vdd} 780.1n 0)
+vc1 c1_source 0 pwl(0 {vdd} 620n {vdd} 620.1n 0)
 vc2 c2_source 0 pwl(0 0 260n 0 260.1n {vdd} 620n {vdd} 620.1n 0)
 vc3 c3_source 0 pwl(0 0 260n 0 260.1n {vdd} 520n {vdd} 520.1n 0 780n 0 780.1n {vdd})
 xc0 code0 c0_source vdd 0 sg13g2_buf_1
@@ -37,10 +37,10 @@ tran 100p 970n
 * final levels, 1 ns before the next change
 meas tran final3 find v(vwl) at=179n
 meas tran final2 find v(vwl) at=259n
-meas tran final12 find v(vwl) at=359n
-meas tran final13 find v(vwl) at=439n
-meas tran final12b find v(vwl) at=519n
-meas tran final4 find v(vwl) at=619n
+meas tran final15 find v(vwl) at=359n
+meas tran final14 find v(vwl) at=439n
+meas tran final15b find v(vwl) at=519n
+meas tran final7 find v(vwl) at=619n
 meas tran final0 find v(vwl) at=699n
 meas tran final1 find v(vwl) at=779n
 meas tran final8 find v(vwl) at=859n
@@ -50,11 +50,11 @@ let err = abs(v(vwl) - final3)
 meas tran out_up_low when err=10m cross=last from=100n to=179n
 let err = abs(v(vwl) - final2)
 meas tran out_down_low when err=10m cross=last from=180n to=259n
-let err = abs(v(vwl) - final13)
-meas tran out_up_high when err=10m cross=last from=360n to=439n
-let err = abs(v(vwl) - final12b)
-meas tran out_down_high when err=10m cross=last from=440n to=519n
-let err = abs(v(vwl) - final4)
+let err = abs(v(vwl) - final14)
+meas tran out_down_high when err=10m cross=last from=360n to=439n
+let err = abs(v(vwl) - final15b)
+meas tran out_up_high when err=10m cross=last from=440n to=519n
+let err = abs(v(vwl) - final7)
 meas tran out_eight when err=2m cross=last from=520n to=619n
 let err = abs(v(vwl) - final1)
 meas tran out_01 when err=10m cross=last from=700n to=779n
@@ -64,8 +64,8 @@ meas tran low_wl min v(vwl) from=860n to=970n
 
 let settle_up_low_ns = (out_up_low - 100n)*1e9
 let settle_down_low_ns = (out_down_low - 180n)*1e9
-let settle_up_high_ns = (out_up_high - 360n)*1e9
-let settle_down_high_ns = (out_down_high - 440n)*1e9
+let settle_down_high_ns = (out_down_high - 360n)*1e9
+let settle_up_high_ns = (out_up_high - 440n)*1e9
 let settle_ns = settle_up_low_ns
 if settle_down_low_ns > settle_ns
   let settle_ns = settle_down_low_ns
@@ -80,7 +80,7 @@ let settle8_2mv_ns = (out_eight - 520n)*1e9
 let settle01_ns = (out_01 - 700n)*1e9
 let droop_mv = (final8 - low_wl)*1e3
 let step_low_mv = (final3 - final2)*1e3
-let step_high_mv = (final13 - final12)*1e3
+let step_high_mv = (final15b - final14)*1e3
 echo "settle_ns = $&settle_ns"
 echo "settle_up_low_ns = $&settle_up_low_ns"
 echo "settle_down_low_ns = $&settle_down_low_ns"
