@@ -163,3 +163,10 @@ def largest_square(sweep, first, second):
         lobe_up = max(lobe_up, gap)
         lobe_down = max(lobe_down, -gap)
     return min(lobe_up, lobe_down) / root
+
+
+def figures_text(values):
+    """The figures as signoff reads them, one "name = number" a line."""
+    return "\n".join(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}"
+                     for name, value in values.items())
+

@@ -61,8 +61,7 @@ def figures(table):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     values = figures(measure.read_table(os.path.join(folder, "pattern.txt")))
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(measure.figures_text(values))
 
 
 if __name__ == "__main__":

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import spicerun  # noqa: E402
+from benches import measure, spicerun  # noqa: E402
 
 BITS = range(16)
 MONITOR_ROW = 15
@@ -195,8 +195,7 @@ def main():
         if result is not None:
             out["margin_mv"] = 1e3 * (levels[result[0]] - lowest)
 
-    for name, value in out.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print(measure.figures_text(out))
 
 
 if __name__ == "__main__":

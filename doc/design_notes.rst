@@ -47,6 +47,16 @@ Search logic clocked twice a cycle
    port, which only registers its inputs, was not disturbed. The bridge now
    has one threshold at half the supply.
 
+Analog step rejected after a logic event
+   The rsnm search at fs_hot stopped on the Icarus shim's message "time
+   reversal in Icarus Shim VPI" at a falling clock edge. ngspice had
+   rejected a time step after the logic had taken the edge. The search
+   itself finished correctly (47 cycles, code 5), but a replayed edge could
+   clock the search logic twice. The co-simulation wrapper now drops a clock
+   change within 100 ps of the previous one, the time precision is 10 ps so
+   that reversals shorter than a tick pass silently, and the command benches
+   no longer count the shim's message as a failed run.
+
 Regulator
 ---------
 
@@ -73,6 +83,55 @@ Crossover at ss_cold and code 15
 Resistor body node
    The kit's rppd symbol ties its body to ``sub!``, which has no DC path in
    the benches. Every resistor body is tied to vss.
+
+Slow settling after an 8-code downward step
+   After the step from code 15 to code 7 the first regulator took 46 ns at
+   tt and 73 ns at ss_cold to come within 2 mV, against the 45 ns after
+   which the search writes. The nulling zero (2.6 MHz) did not sit on the
+   vwl pole (3 to 5 MHz), so the closed loop kept a slow doublet with a
+   time constant near 60 ns and a residue of 3 to 14 %. The crossover was
+   raised three to four times (Miller capacitor 2.6 to 0.53 pF, nulling
+   resistor 23 to 61 kOhm, smaller second-stage device), which puts the zero
+   on the vwl pole.
+
+Residual tail after the slew
+   With a flat closed-loop response a 4 to 10 mV tail remained, because the
+   bleed-limited slew winds up the OTA and the error decays with the nulling
+   time constant. A small copy of the pass device now senses when the loop
+   has shut the pass device (below about 10 uA) and turns on a sink on vwl,
+   so the 15 to 7 slew takes about 5 ns. The sink is off in steady state.
+
+Bleed current over the corners
+   The MOS bleed drew 52 uA at tt instead of 30 uA, because of DIBL at
+   1 um length, and its spread moved the vwl pole between corners. It is
+   now a 20 kOhm rppd resistor (32 to 50 uA over the codes), which also
+   tracks the nulling resistor over the resistor corner.
+
+Phase margin at sf_cold
+   A nulling resistor of 69 kOhm gave 54.95 degrees at sf_cold and code 15,
+   with the crossover at 96 MHz. 61 kOhm with 0.53 pF gives 63.2 degrees.
+
+Start-up time
+   The first regulator needed 440 ns after the supply ramp at tt, with vwl
+   following vdd during the ramp and the large Miller capacitor recharged
+   slowly afterwards. With the smaller capacitor it settles in 91 to 221 ns
+   over the corners. The overshoot during the ramp (up to 295 mV at ff_hot)
+   is still there. rst_n is held for 500 ns, so no access sees it.
+
+Regulator current
+   Regulator and DAC draw 84 to 108 uA from vdd over the codes at tt, and
+   7.5 uA from vref, against a 60 uA budget. The bleed sets the vwl pole
+   together with the pass device, so a smaller bleed slows the 2 mV
+   settling (a version with 4.5 uA less current settled in 46 ns). The
+   whole macro stays within the supply-current limit.
+
+Word-line load in the regulator benches
+   The loop, step and startup benches first carried all 16 rows of cells,
+   and step took over 8 minutes. The 15 deselected word lines are held at
+   vss by their drivers, so only their capacitance (22.5 fF each from an ac
+   analysis of one row) loads their drivers, and the benches now carry one
+   whole row. Every figure at tt moved by less than 0.02 mV or 0.01 ns, and
+   step runs in under 2 minutes.
 
 Bit cell and code range
 -----------------------
@@ -118,12 +177,29 @@ Slow flip near the minimum writing level
    fact landed by the next access. The search judges a write by reading it
    back in a later cycle, as the benches now do.
 
-Analog step rejected after a logic event
-   The rsnm search at fs_hot stopped on the Icarus shim's message "time
-   reversal in Icarus Shim VPI" at a falling clock edge. ngspice had
-   rejected a time step after the logic had taken the edge. The search
-   itself finished correctly (47 cycles, code 5), but a replayed edge could
-   clock the search logic twice. The co-simulation wrapper now drops a clock
-   change within 100 ps of the previous one, the time precision is 10 ps so
-   that reversals shorter than a tick pass silently, and the command benches
-   no longer count the shim's message as a failed run.
+Benches and run time
+--------------------
+
+Simulation rate
+   The pattern bench at tt took 28.8 minutes for 1850 ns of simulated time
+   with about 2,800 devices, which is about 13 s of CPU a clock cycle once
+   the cost of the supply ramp is spread over the cycles (run ``signoff sim
+   pattern --corner tt`` of the macro with its first regulator). At ss_cold
+   the same bench took about 55 minutes. This is above the 8 s a cycle for
+   which the whole array was kept in the rsnm search, so that search runs
+   on a monitor slice: the monitor row whole, the other fifteen rows as
+   their access devices with tied storage nodes, which takes about a third
+   of the devices out. The slice gave the same code and level as the whole
+   array at fs_hot (code 5, 769.6 mV, read SNM 258.2 mV, nominal devices).
+
+Operating point of the trim write trials
+   Each write trial of the trim bench starts the whole macro with its
+   supplies up, and its operating point needed several minutes of gmin
+   stepping (3 to 14 minutes a trial at tt). The first trim bench bisected
+   over the whole range to 1 mV, needed 12 trials and ran out of its
+   90 minutes at tt. Starting each trial from a stored state without an
+   operating point did not work, because the kit's MOS models have internal
+   gate nodes that an initial condition cannot reach, so the pass device
+   started fully on. The bisection now covers the two codes around the
+   search result, 10 mV either side, to 4 mV, in six trials, and falls back
+   to the whole range when the threshold lies outside.

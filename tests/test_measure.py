@@ -235,3 +235,9 @@ class Butterfly(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class FiguresText(unittest.TestCase):
+    def test_numbers_and_counts(self):
+        text = measure.figures_text({"t_access_ns": 1.47951234, "bits_ok": 512})
+        self.assertEqual(text.splitlines(), ["t_access_ns = 1.47951", "bits_ok = 512"])

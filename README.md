@@ -25,13 +25,22 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 
 ## Results
 
+Every figure below comes from the schematic netlists with estimated wire
+loads, co-simulated with lunwl_ctrl, in the sign-off run named in the last
+column. Nothing is drawn yet, so no figure comes from an extracted layout, and
+the timed model of the macro is not built yet.
+
 RESULTS_TABLE
+
+The supply current leaves out lunwl_ctrl, which Icarus simulates without
+current. Rows not met and parts not built stand in `signoff/pending`.
 
 ## Set-up and use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
 ngspice 45 with XSPICE and its Icarus shim, xschem, Icarus Verilog, Python 3
-(standard library only) and the `signoff` command. `signoff` is the project's
+(standard library only; the datasheet plots use matplotlib, which `make plots`
+installs into a virtual environment under `build/`) and the `signoff` command. `signoff` is the project's
 sign-off tool and is required: only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. Rows that are not met yet stand in
 `signoff/pending` with their figures and reasons.
@@ -43,8 +52,9 @@ Two commands do all set-up on a fresh machine:
 | `make pattern` | netlists every leaf cell, compiles lunwl_ctrl for co-simulation and runs the pattern bench at the typical corner |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what CI runs) |
 
-Longer records run outside CI: `signoff sim signoff/lunwl_selftrim.toml BENCH --corner CORNER`
-runs one bench at one corner.
+`signoff sim signoff/lunwl_selftrim.toml BENCH --corner CORNER` runs one bench
+at one corner while working. A whole `make check` runs about 45 benches on
+8 cores; its wall time is given with the results.
 
 ## Layout of the repository
 
