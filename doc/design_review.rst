@@ -79,8 +79,11 @@ two more cases (R1 and R2).
        sf_cold above code 12. The level follows the supply and the
        temperature while the codes follow vref.
      - high
-     - The minimum writing level was measured at fs_hot and sf_cold first,
-       and the tap offset and the pull-up length were set from it.
+     - The minimum writing level of one cell was measured at every corner
+       before the regulator was built. It lies between codes 2.8 (fs_hot)
+       and 11.0 (sf_cold), so the tap offset (27) and the pull-up (1.5 um
+       by 3 um) were kept. The trim bench measures it again with the whole
+       macro and the real regulator.
      - trim bench at every corner: span_low, span_high, level_margin
    * - DR9
      - At ff_hot with only the bleed flowing, the vwl pole and the OTA's
@@ -104,8 +107,9 @@ two more cases (R1 and R2).
      - high
      - Writes and reads are interleaved so that supply current needs no
        extra cycles, code levels are taken by operating point, long benches
-       set minutes = 90, faults go on short benches. The simulation rate
-       was measured first.
+       set minutes = 120, faults go on short benches. The simulation rate
+       was measured at about 13 s of CPU a cycle, so the rsnm search runs on
+       a monitor slice of the array.
      - CI wall time of each run
    * - DR12
      - Code 0 to 1 at ss_cold: the transmission gate's NMOS has no drive
