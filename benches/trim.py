@@ -68,21 +68,31 @@ def levels_body():
     return "\n".join(lines)
 
 
+# Each trial ramps its supplies from zero, so that its operating point is
+# trivial. Started with the supplies up, the whole macro needed minutes of gmin
+# stepping for every trial. The regulator settles within 230 ns of the ramp
+# at every corner.
+RAMP_NS = 20
+START_NS = 300
+
+
 def write_body(trial):
     """The macro at code 15 with vref at the trial level: write the checkerboard, its inverse and the
     checkerboard again into the monitor row, and read every cell's q at the end of each write cycle."""
-    d_odd = "pwl(0 {vdd} 25n {vdd} 25.1n 0 35n 0 35.1n {vdd})"
-    d_even = "pwl(0 0 25n 0 25.1n {vdd} 35n {vdd} 35.1n 0)"
+    t = START_NS
+    d_odd = f"pwl(0 {{vdd}} {t + 25}n {{vdd}} {t + 25.1}n 0 {t + 35}n 0 {t + 35.1}n {{vdd}})"
+    d_even = f"pwl(0 0 {t + 25}n 0 {t + 25.1}n {{vdd}} {t + 35}n {{vdd}} {t + 35.1}n 0)"
+    ramp = f"pwl(0 0 {RAMP_NS}n {{vdd}})"
     lines = [
         ".include $ROOT/build/benches/powerup_macro.ic",
-        "vdd vdd 0 {vdd}",
-        "vdda vdda 0 {vdd}",
-        "vbench vbench 0 {vdd}",
-        f"vref vref_source 0 {trial:.6f}",
+        f"vdd vdd 0 {ramp}",
+        f"vdda vdda 0 {ramp}",
+        f"vbench vbench 0 {ramp}",
+        f"vref vref_source 0 pwl(0 0 {RAMP_NS}n {trial:.6f})",
         "rref vref_source vref 100",
-        "vrst rst_source 0 pwl(0 0 12n 0 12.1n {vdd})",
+        f"vrst rst_source 0 pwl(0 0 {t + 12}n 0 {t + 12.1}n {{vdd}})",
         "xrst rst_n rst_source vbench 0 sg13g2_buf_2",
-        "vclk clk_source 0 pulse(0 {vdd} 20n 100p 100p 4.9n 10n)",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {t + 20}n 100p 100p 4.9n 10n)",
         "xclk clk clk_source vbench 0 sg13g2_buf_8",
         "xhigh high vbench 0 sg13g2_tiehi",
         f"vodd odd_source 0 {d_odd}",
@@ -95,10 +105,10 @@ def write_body(trial):
     lines.append(f"xdut clk rst_n high high high high high high {data} {q} high high high high vref vwl vdd vdda 0 lunwl_macro")
     lines += [f"xl{bit} q{bit} 0 cparasitic c=5f" for bit in BITS]
     lines += [".control", "set num_threads=1", f"save v(vwl) {' '.join(f'v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q)' for bit in BITS)}",
-              "tran 0.5n 50n", "meas tran vwl_settled find v(vwl) at=19n"]
+              f"tran 0.5n {t + 50}n", f"meas tran vwl_settled find v(vwl) at={t + 19}n"]
     for cycle, moment in enumerate((29, 39, 49)):
         for bit in BITS:
-            lines.append(f"meas tran c{cycle}b{bit} find v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q) at={moment}n")
+            lines.append(f"meas tran c{cycle}b{bit} find v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q) at={t + moment}n")
     lines.append(".endc")
     return "\n".join(lines)
 
