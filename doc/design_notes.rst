@@ -200,6 +200,14 @@ Operating point of the trim write trials
    90 minutes at tt. Starting each trial from a stored state without an
    operating point did not work, because the kit's MOS models have internal
    gate nodes that an initial condition cannot reach, so the pass device
-   started fully on. The bisection now covers the two codes around the
-   search result, 10 mV either side, to 4 mV, in six trials, and falls back
-   to the whole range when the threshold lies outside.
+   started fully on. Each trial now ramps its supplies from zero in 20 ns,
+   which makes the operating point trivial, and writes 300 ns later, when
+   the regulator has settled. A trial then takes about 2.5 minutes. The
+   bisection covers the two codes around the search result, 10 mV either
+   side, to 4 mV, in six trials, and falls back to the whole range when the
+   threshold lies outside.
+
+Too small a time step in the pattern bench
+   The pattern bench at fs_hot stopped at 1582 ns with "timestep too small"
+   under trapezoidal integration, while tt and ss_cold had passed. The
+   bench now integrates with gear.
