@@ -24,6 +24,7 @@ xdut clk rst_n idle idle idle idle idle idle {' '.join('idle' for _ in BITS)} {q
 .control
 set num_threads=1
 set xtrtol=7
+option method=gear
 save v(rst_n) v(ready) v(vwl) v(code0) v(code1) v(code2) v(code3) v(cal_fail) v(cal_clip) v(cal_floor)
 tran 0.5n {stop_ns}n
 meas tran t_release when v(rst_n)={half} rise=1

@@ -209,5 +209,22 @@ Operating point of the trim write trials
 
 Too small a time step in the pattern bench
    The pattern bench at fs_hot stopped at 1582 ns with "timestep too small"
-   under trapezoidal integration, while tt and ss_cold had passed. The
-   bench now integrates with gear.
+   under trapezoidal integration, while tt, ss_cold, ff_hot and sf_cold had
+   passed (sign-off run of 2026-12-22). With gear the same corner wrote and
+   read all 512 bits (``signoff sim pattern --corner fs_hot``). The same
+   failure stopped 8 of the 16 rsnm searches at fs_hot in that sign-off run,
+   so the searches of the trim and rsnm benches integrate with gear as well.
+   That change has not had a whole sign-off run yet.
+
+Level margin at fs_hot
+   The trim bench at fs_hot (``signoff sim trim --corner fs_hot``) gave a
+   margin of 36.5 mV against at least 40 mV. The search wrote at code 5 and
+   chose code 7 (811 mV settled), but the write trials at code 15, with vref
+   trimmed, wrote only from 774 mV, which is above the level of code 5. So
+   the monitor row wrote at a lower level in the search than in the trials.
+   The two differ in the code (droop and settling at code 5 against code 15)
+   and in when the state is judged (a read-back in a later cycle against the
+   storage node at the end of the write cycle, where a slow flip near the
+   threshold can still be short of half the supply). The cause is not yet
+   isolated, and the row stays pending. At tt, sf_cold and ff_hot the
+   margin is 46.3, 46.2 and 51.1 mV.
