@@ -117,4 +117,50 @@ code 15 in steps of vref / 42.
 Results
 -------
 
-RESULTS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst figure
+     - Where
+   * - read access
+     - 4.0 ns
+     - 2.16 ns
+     - ss_cold
+   * - search
+     - 64 cycles
+     - 48 cycles
+     - every corner
+   * - supply current, alternating reads and writes at 100 MHz
+     - 500 uA
+     - 379.3 uA, lunwl_ctrl excluded
+     - tt
+   * - chosen level above the minimum writing level
+     - 40 to 120 mV
+     - 36.5 mV, missed
+     - fs_hot
+   * - read SNM at the chosen level, mean less 3 sigma
+     - 90 mV
+     - 200 mV, 8 of 16 samples
+     - fs_hot
+   * - regulator phase margin
+     - 55 degrees
+     - 63.2 degrees
+     - sf_cold
+   * - regulator settling after a one-code step
+     - 20 ns
+     - 6.36 ns
+     - fs_hot
+   * - regulator start-up after the supply ramp
+     - 500 ns
+     - 220.8 ns
+     - fs_hot
+   * - standby leakage a bit
+     - 200 pA (stretch)
+     - 5633 pA, missed
+     - ff_hot
+
+The figures come from the schematic netlists with estimated wire loads. The
+README names the run of each figure. The chosen codes were 10 (tt), 13
+(ss_cold), 8 (ff_hot), 14 (sf_cold) and 7 (fs_hot).

@@ -26,11 +26,41 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire
-loads, co-simulated with lunwl_ctrl, in the sign-off run named in the last
-column. Nothing is drawn yet, so no figure comes from an extracted layout, and
+loads, in the run named in the last column. The benches that run the search
+co-simulate lunwl_ctrl. Nothing is drawn yet, so no figure comes from an extracted layout, and
 the timed model of the macro is not built yet.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Run |
+|---|---|---|---|---|
+| function_tt, pattern | 512 bits | 512 bits at every corner | all | A (tt, ss_cold, ff_hot, sf_cold), B (fs_hot) |
+| access | at most 4.0 ns | 2.16 ns | ss_cold | A, B |
+| search | at most 64 cycles | 48 cycles | all | A, B |
+| supply_current | at most 500 uA | 379.3 uA | tt | A |
+| level_margin | 40 to 120 mV | 36.5 mV (missed) | fs_hot | C |
+| step_size | at most 25 mV | 23.99 mV | ss_cold | C |
+| span_low | at least 0 mV | 130.9 mV | fs_hot | C |
+| span_high | at least 0 mV | 69.7 mV | sf_cold | C |
+| headroom | at least 50 mV | 77.6 mV | fs_hot | C |
+| rsnm | at least 90 mV, mean less 3 sigma | 199.5 mV (mean 224.4, sigma 8.3) over the 8 of 16 samples that finished, computed from their printed figures | fs_hot | A |
+| loop_pm | at least 55 degrees | 63.2 degrees | sf_cold | A |
+| step_settle | at most 20 ns | 6.36 ns | fs_hot | A |
+| startup | at most 500 ns | 220.8 ns | fs_hot | A |
+| leakage (stretch) | at most 200 pA | 5633 pA (missed) | ff_hot | A |
+| model_access, logic, flow rows | | not built | | |
+
+| Run | What |
+|---|---|
+| A | `make check` on a clean clone, 2026-12-22, 105.5 minutes on 8 cores (579 CPU-minutes) |
+| B | `signoff sim signoff/lunwl_selftrim.toml pattern --corner fs_hot`, 2026-12-22, with gear integration |
+| C | `signoff sim signoff/lunwl_selftrim.toml trim --corner CORNER` at tt, ss_cold, sf_cold and fs_hot, 2026-12-22, write trials from a supply ramp; ff_hot from run A |
+
+In run A the pattern bench stopped on a too-small time step at fs_hot, 8 of
+the 16 rsnm searches did the same, and four of the five trim runs were
+stopped before they finished, because their write trials each needed minutes of operating
+point. The benches were changed after run A (gear integration in the pattern
+bench and in the searches, write trials that ramp their supplies), runs B and
+C used the changed pattern and trim benches, and the changed searches of the
+rsnm bench have not been run over the 16 samples yet.
 
 The supply current leaves out lunwl_ctrl, which Icarus simulates without
 current. Rows not met and parts not built stand in `signoff/pending`.
