@@ -164,3 +164,15 @@ Results
 The figures come from the schematic netlists with estimated wire loads. The
 README names the run of each figure. The chosen codes were 10 (tt), 13
 (ss_cold), 8 (ff_hot), 14 (sf_cold) and 7 (fs_hot).
+
+.. figure:: img/search_tt.png
+
+   vwl during the search at tt. The code steps from 15 to 7, 11, 9 and 8,
+   the word line of the monitor row droops vwl on every access, and ready
+   rises 48 cycles after rst_n with code 10. From the pattern bench of the
+   sign-off run of 2026-12-22, drawn by ``make plots`` (doc/plots.py).
+
+.. figure:: img/butterfly_fs_hot.png
+
+   Read butterfly of a bit cell at the level chosen by the search, fs_hot,
+   first mismatch sample of the rsnm bench in the same run.
