@@ -71,8 +71,9 @@ def levels_body():
 
 # Each trial ramps its supplies from zero, so that its operating point is
 # trivial. Started with the supplies up, the whole macro needed minutes of gmin
-# stepping for every trial. The regulator settles within 230 ns of the ramp
-# at every corner.
+# stepping for every trial. The writes start 280 ns after the ramp, because
+# the startup bench settles within 221 ns of its own ramp at every corner;
+# vwl_settled records the level the trial really ran at.
 RAMP_NS = 20
 START_NS = 300
 

@@ -107,7 +107,7 @@ two more cases (R1 and R2).
      - high
      - Writes and reads are interleaved so that supply current needs no
        extra cycles, code levels are taken by operating point, long benches
-       set minutes = 120, faults go on short benches. The simulation rate
+       set minutes = 180 or 90, faults go on short benches. The simulation rate
        was measured at about 13 s of CPU a cycle, so the rsnm search runs on
        a monitor slice of the array.
      - CI wall time of each run

@@ -15,8 +15,8 @@ module lunwl_ctrl_cosim (
   assign in = {in_dout, in_port};
 
   // ngspice can reject a time step after Icarus has already taken a clock
-  // edge, and the edge then arrives again; a clock change within 100 ps of the
-  // last one is dropped so that the search logic never sees a second edge
+  // edge (the shim then reports a time reversal), so the edge could arrive a
+  // second time; a clock change within 100 ps of the last one is dropped
   logic    clk = 1'b0;
   realtime clk_changed = -1.0;
 

@@ -22,6 +22,7 @@ T {downward-step sink} 1600 -100 0 0 0.3 0.3 {}
 T {m14 copies about 1/6 of the pass current against 1.8 uA from m17; when the loop shuts the pass} 1600 -70 0 0 0.15 0.15 {}
 T {(below about 10 uA) sinkg rises and m18 pulls vwl down, so an 8-code step slews in a few ns} 1600 -50 0 0 0.15 0.15 {}
 T {off in steady state, where the pass carries at least the bleed} 1600 -30 0 0 0.15 0.15 {}
+T {m15, m16 1u x 1u: long mirror, so the copy current reaches sinkg without offset} 1600 -10 0 0 0.15 0.15 {}
 C {sg13g2_pr/rppd.sym} -40 -380 0 0 {name=RB1 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -40 -410 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} -40 -350 0 0 {name=l2 lab=nr1}

@@ -58,9 +58,10 @@ In run A the pattern bench stopped on a too-small time step at fs_hot, 8 of
 the 16 rsnm searches did the same, and four of the five trim runs were
 stopped before they finished, because their write trials each needed minutes of operating
 point. The benches were changed after run A (gear integration in the pattern
-bench and in the searches, write trials that ramp their supplies), runs B and
-C used the changed pattern and trim benches, and the changed searches of the
-rsnm bench have not been run over the 16 samples yet.
+bench and in the searches, write trials that ramp their supplies). Run B used
+the changed pattern bench. Runs C used the ramped write trials, but their
+searches still ran with trapezoidal integration. The searches with gear, and
+so the rsnm bench over its 16 samples, have not been run yet.
 
 The supply current leaves out lunwl_ctrl, which Icarus simulates without
 current. Rows not met and parts not built stand in `signoff/pending`.
