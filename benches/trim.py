@@ -80,10 +80,23 @@ START_NS = 300
 
 def write_body(trial):
     """The macro at code 15 with vref at the trial level: write the checkerboard, its inverse and the
-    checkerboard again into the monitor row, and read every cell's q at the end of each write cycle."""
+    checkerboard again into the monitor row, each write followed by a read of the row, as the search
+    does, and take every cell's q at the end of each read cycle.
+
+    A write near the threshold flips its cell only partly while the word line
+    is high and the cell finishes the flip in the next nanoseconds (design
+    notes, slow flip near the minimum writing level); the read of the next
+    cycle then either completes it or flips the cell back, as it does in the
+    search. Judged at the end of the write cycle, such a write was counted as
+    failed though the search reads it back.
+    """
     t = START_NS
-    d_odd = f"pwl(0 {{vdd}} {t + 25}n {{vdd}} {t + 25.1}n 0 {t + 35}n 0 {t + 35.1}n {{vdd}})"
-    d_even = f"pwl(0 0 {t + 25}n 0 {t + 25.1}n {{vdd}} {t + 35}n {{vdd}} {t + 35.1}n 0)"
+    # rising edges at t+20 (write), t+30 (read), t+40 (write), t+50 (read), t+60 (write), t+70 (read);
+    # inputs change at the falling edges before them
+    d_odd = f"pwl(0 {{vdd}} {t + 35}n {{vdd}} {t + 35.1}n 0 {t + 55}n 0 {t + 55.1}n {{vdd}})"
+    d_even = f"pwl(0 0 {t + 35}n 0 {t + 35.1}n {{vdd}} {t + 55}n {{vdd}} {t + 55.1}n 0)"
+    we = (f"pwl(0 {{vdd}} {t + 25}n {{vdd}} {t + 25.1}n 0 {t + 35}n 0 {t + 35.1}n {{vdd}} {t + 45}n {{vdd}} "
+          f"{t + 45.1}n 0 {t + 55}n 0 {t + 55.1}n {{vdd}} {t + 65}n {{vdd}} {t + 65.1}n 0)")
     ramp = f"pwl(0 0 {RAMP_NS}n {{vdd}})"
     lines = [
         ".include $ROOT/build/benches/powerup_macro.ic",
@@ -97,6 +110,8 @@ def write_body(trial):
         f"vclk clk_source 0 pulse(0 {{vdd}} {t + 20}n 100p 100p 4.9n 10n)",
         "xclk clk clk_source vbench 0 sg13g2_buf_8",
         "xhigh high vbench 0 sg13g2_tiehi",
+        f"vwe we_source 0 {we}",
+        "xwe we we_source vbench 0 sg13g2_buf_2",
         f"vodd odd_source 0 {d_odd}",
         f"veven even_source 0 {d_even}",
         "xodd odd odd_source vbench 0 sg13g2_buf_4",
@@ -104,11 +119,11 @@ def write_body(trial):
     ]
     data = " ".join("odd" if BOARD >> bit & 1 else "even" for bit in BITS)
     q = " ".join(f"q{bit}" for bit in BITS)
-    lines.append(f"xdut clk rst_n high high high high high high {data} {q} high high high high vref vwl vdd vdda 0 lunwl_macro")
+    lines.append(f"xdut clk rst_n high we high high high high {data} {q} high high high high vref vwl vdd vdda 0 lunwl_macro")
     lines += [f"xl{bit} q{bit} 0 cparasitic c=5f" for bit in BITS]
     lines += [".control", "set num_threads=1", f"save v(vwl) {' '.join(f'v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q)' for bit in BITS)}",
-              f"tran 0.5n {t + 50}n", f"meas tran vwl_settled find v(vwl) at={t + 19}n"]
-    for cycle, moment in enumerate((29, 39, 49)):
+              f"tran 0.5n {t + 80}n", f"meas tran vwl_settled find v(vwl) at={t + 19}n"]
+    for cycle, moment in enumerate((39, 59, 79)):
         for bit in BITS:
             lines.append(f"meas tran c{cycle}b{bit} find v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q) at={t + moment}n")
     lines.append(".endc")

@@ -217,14 +217,18 @@ Too small a time step in the pattern bench
    That change has not had a whole sign-off run yet.
 
 Level margin at fs_hot
-   The trim bench at fs_hot (``signoff sim trim --corner fs_hot``) gave a
-   margin of 36.5 mV against at least 40 mV. The search wrote at code 5 and
-   chose code 7 (811 mV settled), but the write trials at code 15, with vref
-   trimmed, wrote only from 774 mV, which is above the level of code 5. So
-   the monitor row wrote at a lower level in the search than in the trials.
-   The two differ in the code (droop and settling at code 5 against code 15)
-   and in when the state is judged (a read-back in a later cycle against the
-   storage node at the end of the write cycle, where a slow flip near the
-   threshold can still be short of half the supply). The cause is not yet
-   isolated, and the row stays pending. At tt, sf_cold and ff_hot the
-   margin is 46.3, 46.2 and 51.1 mV.
+   The trim bench at fs_hot (``signoff sim trim --corner fs_hot``, first
+   run) gave a margin of 36.5 mV against at least 40 mV. The search wrote at
+   code 5 and chose code 7 (811 mV settled), but the write trials at code
+   15, with vref trimmed, wrote only from 774 mV, which is above the level
+   of code 5. The cause was the trial, not the circuit: it judged each
+   cell's q at the end of its write cycle, a few nanoseconds after the word
+   line fell, the same fault as in the column bench above, while the search
+   judges a write by reading the row back in the next cycle. Near the
+   threshold the cell finishes its flip after the word line falls. Each
+   trial now follows every write with a read of the monitor row and
+   takes q at the end of the read cycle, so a write that the read flips back
+   still fails. With that trial the same corner gave a minimum writing level
+   of 750.5 mV, between the levels of codes 4 and 5 as the search had seen,
+   and a margin of 60.6 mV (``signoff sim trim --corner fs_hot``, run of
+   2026-12-22 22:17 UTC, six trials).
