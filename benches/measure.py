@@ -133,6 +133,15 @@ def check_reads(time, clock, strobe, expected, outputs, supply):
     return ok, access, reads
 
 
+def grid(low, high, steps):
+    """steps + 1 evenly spaced points from low to high, both ends exact.
+
+    low + (high - low) * steps / steps can land one rounding step above high,
+    which is outside the curve that ends at high.
+    """
+    return [low + (high - low) * n / steps for n in range(steps)] + [high]
+
+
 def largest_square(sweep, first, second):
     """Static noise margin of a butterfly, the side of the largest square in the smaller lobe.
 
@@ -155,10 +164,8 @@ def largest_square(sweep, first, second):
     high = min(curve_a[-1][0], curve_b[-1][0])
     if not high > low:
         raise MeasureError("the butterfly curves do not overlap")
-    steps = 4 * len(sweep)
     lobe_up = lobe_down = 0.0
-    for n in range(steps + 1):
-        u = low + (high - low) * n / steps
+    for u in grid(low, high, 4 * len(sweep)):
         gap = along(curve_a, u) - along(curve_b, u)
         lobe_up = max(lobe_up, gap)
         lobe_down = max(lobe_down, -gap)

@@ -216,6 +216,15 @@ Too small a time step in the pattern bench
    so the searches of the trim and rsnm benches integrate with gear as well.
    That change has not had a whole sign-off run yet.
 
+Butterfly grid past its end
+   In the sign-off run of 2026-12-22 (clean clone, started 21:26 UTC)
+   three rsnm samples at fs_hot stopped with "0.702106 s lies outside the
+   run": the largest-square search stepped along the rotated curves from
+   low to high as low + (high - low) * n / steps, and for n = steps that
+   came out one rounding step above high, past the end of the curve. The
+   grid now ends exactly at high, with a unit test on those two end values;
+   the butterfly of one of those samples then gave 228.5 mV.
+
 Level margin at fs_hot
    The trim bench at fs_hot (``signoff sim trim --corner fs_hot``, first
    run) gave a margin of 36.5 mV against at least 40 mV. The search wrote at

@@ -232,6 +232,15 @@ class Butterfly(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.largest_square([0.0, 0.5, 1.0], [1.0, 0.5], [1.0, 0.5, 0.0])
 
+    def test_grid_ends_exactly(self):
+        # the ends of a butterfly at fs_hot, where low + (high - low) * n / n
+        # came out one rounding step above high
+        low, high = -0.7094491862214996, 0.7021062785049488
+        self.assertGreater(low + (high - low) * 964 / 964, high)
+        points = measure.grid(low, high, 964)
+        self.assertEqual((len(points), points[0], points[-1]), (965, low, high))
+        self.assertAlmostEqual(points[482], (low + high) / 2, places=12)
+
 
 if __name__ == "__main__":
     unittest.main()
