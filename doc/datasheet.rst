@@ -134,15 +134,15 @@ Results
      - every corner
    * - supply current, alternating reads and writes at 100 MHz
      - 500 uA
-     - 379.3 uA, lunwl_ctrl excluded
+     - 382.8 uA, lunwl_ctrl excluded
      - tt
    * - chosen level above the minimum writing level
      - 40 to 120 mV
-     - 36.5 mV, missed
-     - fs_hot
+     - 46.2 mV (greatest 64.9 mV)
+     - sf_cold
    * - read SNM at the chosen level, mean less 3 sigma
      - 90 mV
-     - 200 mV, 8 of 16 samples
+     - 191.6 mV over 16 samples
      - fs_hot
    * - regulator phase margin
      - 55 degrees
@@ -161,8 +161,8 @@ Results
      - 5633 pA, missed
      - ff_hot
 
-The figures come from the schematic netlists with estimated wire loads. The
-README names the run of each figure. The chosen codes were 10 (tt), 13
+The figures come from the schematic netlists with estimated wire loads, in
+the sign-off run of 2026-12-22 started 22:47 UTC (run A of the README). The chosen codes were 10 (tt), 13
 (ss_cold), 8 (ff_hot), 14 (sf_cold) and 7 (fs_hot).
 
 .. figure:: img/search_tt.png
@@ -170,7 +170,7 @@ README names the run of each figure. The chosen codes were 10 (tt), 13
    vwl during the search at tt. The code steps from 15 to 7, 11, 9 and 8,
    the word line of the monitor row droops vwl on every access, and ready
    rises 48 cycles after rst_n with code 10. From the pattern bench of the
-   sign-off run of 2026-12-22, drawn by ``make plots`` (doc/plots.py).
+   sign-off run of 2026-12-22 (run A), drawn by ``make plots`` (doc/plots.py).
 
 .. figure:: img/butterfly_fs_hot.png
 

@@ -191,6 +191,11 @@ Simulation rate
    their access devices with tied storage nodes, which takes about a third
    of the devices out. The slice gave the same code and level as the whole
    array at fs_hot (code 5, 769.6 mV, read SNM 258.2 mV, nominal devices).
+   With gear integration and the present regulator, the pattern bench took
+   26 minutes at tt and 34 at ss_cold, one thread each, with eight benches
+   running side by side, which is about 8 s a cycle at tt; the whole
+   sign-off took 49 minutes on 8 cores (run of 2026-12-22 started 22:47
+   UTC).
 
 Operating point of the trim write trials
    Each write trial of the trim bench starts the whole macro with its
@@ -214,7 +219,9 @@ Too small a time step in the pattern bench
    read all 512 bits (``signoff sim pattern --corner fs_hot``). The same
    failure stopped 8 of the 16 rsnm searches at fs_hot in that sign-off run,
    so the searches of the trim and rsnm benches integrate with gear as well.
-   That change has not had a whole sign-off run yet.
+   In the sign-off run of 2026-12-22 started 22:47 UTC (clean clone, 49
+   minutes) the pattern bench wrote and read all 512 bits at every corner
+   and all 16 rsnm searches finished.
 
 Butterfly grid past its end
    In the sign-off run of 2026-12-22 (clean clone, started 21:26 UTC)
@@ -223,7 +230,9 @@ Butterfly grid past its end
    low to high as low + (high - low) * n / steps, and for n = steps that
    came out one rounding step above high, past the end of the curve. The
    grid now ends exactly at high, with a unit test on those two end values;
-   the butterfly of one of those samples then gave 228.5 mV.
+   the butterfly of one of those samples then gave 228.5 mV, and in the
+   sign-off run started 22:47 UTC all 16 samples gave a figure (195.4 to
+   232.4 mV).
 
 Level margin at fs_hot
    The trim bench at fs_hot (``signoff sim trim --corner fs_hot``, first
@@ -240,4 +249,6 @@ Level margin at fs_hot
    still fails. With that trial the same corner gave a minimum writing level
    of 750.5 mV, between the levels of codes 4 and 5 as the search had seen,
    and a margin of 60.6 mV (``signoff sim trim --corner fs_hot``, run of
-   2026-12-22 22:17 UTC, six trials).
+   2026-12-22 22:17 UTC, six trials). The sign-off run started 22:47 UTC
+   gave the same figure at fs_hot and 46.2 mV at sf_cold, the least of the
+   five corners.

@@ -26,45 +26,36 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 ## Results
 
 Every figure below comes from the schematic netlists with estimated wire
-loads, in the run named in the last column. The benches that run the search
-co-simulate lunwl_ctrl. Nothing is drawn yet, so no figure comes from an extracted layout, and
-the timed model of the macro is not built yet.
+loads, in run A: `.ci/run` (which runs `make check`) on a clean clone,
+started 2026-12-22 22:47 UTC, 49 minutes on 8 cores, last line
+`SIGNOFF OPEN`, open only on the rows of `signoff/pending`. The benches that
+run the search co-simulate lunwl_ctrl. Nothing is drawn yet, so no figure
+comes from an extracted layout, and the timed model of the macro is not built
+yet.
 
-| Row | Limit | Worst figure | Where | Run |
-|---|---|---|---|---|
-| function_tt, pattern | 512 bits | 512 bits at every corner | all | A (tt, ss_cold, ff_hot, sf_cold), B (fs_hot) |
-| access | at most 4.0 ns | 2.16 ns | ss_cold | A, B |
-| search | at most 64 cycles | 48 cycles | all | A, B |
-| supply_current | at most 500 uA | 379.3 uA | tt | A |
-| level_margin | 40 to 120 mV | 36.5 mV (missed) | fs_hot | C |
-| step_size | at most 25 mV | 23.99 mV | ss_cold | C |
-| span_low | at least 0 mV | 130.9 mV | fs_hot | C |
-| span_high | at least 0 mV | 69.7 mV | sf_cold | C |
-| headroom | at least 50 mV | 77.6 mV | fs_hot | C |
-| rsnm | at least 90 mV, mean less 3 sigma | 199.5 mV (mean 224.4, sigma 8.3) over the 8 of 16 samples that finished, computed from their printed figures | fs_hot | A |
-| loop_pm | at least 55 degrees | 63.2 degrees | sf_cold | A |
-| step_settle | at most 20 ns | 6.36 ns | fs_hot | A |
-| startup | at most 500 ns | 220.8 ns | fs_hot | A |
-| leakage (stretch) | at most 200 pA | 5633 pA (missed) | ff_hot | A |
-| model_access, logic, flow rows | | not built | | |
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| function_tt, pattern | 512 bits | 512 bits at every corner | all |
+| access | at most 4.0 ns | 2.16 ns | ss_cold |
+| search | at most 64 cycles | 48 cycles | all |
+| supply_current | at most 500 uA | 382.8 uA | tt |
+| level_margin | 40 to 120 mV | 46.2 mV (greatest 64.9) | sf_cold |
+| step_size | at most 25 mV | 23.99 mV | ss_cold |
+| span_low | at least 0 mV | 106.9 mV | fs_hot |
+| span_high | at least 0 mV | 69.7 mV | sf_cold |
+| headroom | at least 50 mV | 77.6 mV | fs_hot |
+| rsnm | at least 90 mV, mean less 3 sigma | 191.6 mV (mean 219.3, sigma 9.3, smallest sample 195.4) over 16 samples | fs_hot |
+| loop_pm | at least 55 degrees | 63.2 degrees | sf_cold |
+| step_settle | at most 20 ns | 6.36 ns | fs_hot |
+| startup | at most 500 ns | 220.8 ns | fs_hot |
+| leakage (stretch) | at most 200 pA | 5633 pA (missed) | ff_hot |
+| model_access, logic, flow rows | | not built | |
 
-| Run | What |
-|---|---|
-| A | `make check` on a clean clone, 2026-12-22, 105.5 minutes on 8 cores (579 CPU-minutes) |
-| B | `signoff sim signoff/lunwl_selftrim.toml pattern --corner fs_hot`, 2026-12-22, with gear integration |
-| C | `signoff sim signoff/lunwl_selftrim.toml trim --corner CORNER` at tt, ss_cold, sf_cold and fs_hot, 2026-12-22, write trials from a supply ramp; ff_hot from run A |
-
-In run A the pattern bench stopped on a too-small time step at fs_hot, 8 of
-the 16 rsnm searches did the same, and four of the five trim runs were
-stopped before they finished, because their write trials each needed minutes of operating
-point. The benches were changed after run A (gear integration in the pattern
-bench and in the searches, write trials that ramp their supplies). Run B used
-the changed pattern bench. Runs C used the ramped write trials, but their
-searches still ran with trapezoidal integration. The searches with gear, and
-so the rsnm bench over its 16 samples, have not been run yet.
-
-The supply current leaves out lunwl_ctrl, which Icarus simulates without
-current. Rows not met and parts not built stand in `signoff/pending`.
+The search chose code 10 at tt, 13 at ss_cold, 8 at ff_hot, 14 at sf_cold
+and 7 at fs_hot, with no flag raised. The pattern bench took 26 minutes at
+tt and 34 at ss_cold, one thread each. The supply current leaves out
+lunwl_ctrl, which Icarus simulates without current. Rows not met and parts
+not built stand in `signoff/pending`.
 
 ## Set-up and use
 
@@ -85,7 +76,7 @@ Two commands do all set-up on a fresh machine:
 
 `signoff sim signoff/lunwl_selftrim.toml BENCH --corner CORNER` runs one bench
 at one corner while working. A whole `make check` runs about 45 benches on
-8 cores; its wall time is given with the results.
+8 cores in about 50 minutes (run A).
 
 ## Layout of the repository
 
