@@ -193,7 +193,8 @@ Simulation rate
    array at fs_hot (code 5, 769.6 mV, read SNM 258.2 mV, nominal devices).
    With gear integration and the present regulator, the pattern bench took
    26 minutes at tt and 34 at ss_cold, one thread each, with eight benches
-   running side by side, which is about 8 s a cycle at tt; the whole
+   running side by side, which is about 8 s of wall time a cycle at tt
+   (about 185 cycles of 10 ns, the supply ramp included); the whole
    sign-off took 49 minutes on 8 cores (run of 2026-12-22 started 22:47
    UTC).
 
@@ -224,8 +225,8 @@ Too small a time step in the pattern bench
    and all 16 rsnm searches finished.
 
 Butterfly grid past its end
-   In the sign-off run of 2026-12-22 (clean clone, started 21:26 UTC)
-   three rsnm samples at fs_hot stopped with "0.702106 s lies outside the
+   In the sign-off run of 2026-12-22 (clean clone, started 21:26 UTC, cut
+   off before it finished when its machine was shut down) three rsnm samples at fs_hot stopped with "0.702106 s lies outside the
    run": the largest-square search stepped along the rotated curves from
    low to high as low + (high - low) * n / steps, and for n = steps that
    came out one rounding step above high, past the end of the curve. The
