@@ -28,7 +28,11 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 Every figure below comes from the schematic netlists with estimated wire
 loads, in run A: `.ci/run` (which runs `make check`) on a clean clone,
 started 2026-12-22 22:47 UTC, 49 minutes on 8 cores, last line
-`SIGNOFF OPEN`, open only on the rows of `signoff/pending`. The benches that
+`SIGNOFF OPEN`, open only on the rows of `signoff/pending`. That clone had
+no locked limits beside it, so the lock comparison was not made. Run A was
+repeated on a later clean clone with only document changes, with the locked
+limits beside it, started 23:43 UTC (50 minutes): the lock comparison
+passed and every figure came out the same. The benches that
 run the search co-simulate lunwl_ctrl. Nothing is drawn yet, so no figure
 comes from an extracted layout, and the timed model of the macro is not built
 yet.
