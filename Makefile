@@ -7,8 +7,8 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL := rtl/lunwl_ctrl.sv rtl/lunwl_ctrl_cosim.sv
 
-.PHONY: all netlist rtl test signoff check pattern plots clean
-all: netlist rtl
+.PHONY: all netlist rtl layout layout-png test signoff check pattern plots clean crossings write-yield
+all: netlist rtl layout
 
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/
 $(BUILD)/xschem/%.spice: xschem/%.sch
@@ -56,6 +56,34 @@ $(BUILD)/benches/powerup_top.ic: benches/powerup.py
 $(BUILD)/benches/powerup_macro.ic: benches/powerup.py
 	@mkdir -p $(BUILD)/benches
 	python3 benches/powerup.py xdut.xarray > $@
+
+# drawn blocks: one Magic script each, run in build/layout; Magic leaves EXTBlock off rppd, so it is added after
+LAYOUTS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+layout-png: layout
+	for cell in $(LAYOUTS); do $(PYTHON_EXE) doc/layout_png.py $(BUILD)/layout/$$cell.gds doc/img/$${cell}_layout.png || exit 1; done
+
+# records outside CI, each run with every core; results go into the design notes
+JOBS ?= 8
+crossings: all
+	signoff sim records/crossings.toml loop step startup levels write_trial -j $(JOBS) --out $(BUILD)/crossings
+	python3 benches/record.py $(BUILD)/crossings
+
+SAMPLES ?= 16
+comma := ,
+YIELD_CORNERS ?= sf_cold,fs_hot
+write-yield: all
+	signoff sim records/write_yield.toml pattern --corner $(YIELD_CORNERS) --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/write_yield_$(subst $(comma),_,$(YIELD_CORNERS))
+	python3 benches/record.py $(BUILD)/write_yield_$(subst $(comma),_,$(YIELD_CORNERS))
 
 # datasheet plots from a sign-off run folder; matplotlib lives in a venv under build/
 RUN ?= $(BUILD)/signoff

@@ -11,7 +11,7 @@ cycles of the read and write phase, where supply current is taken.
 Usage: python3 benches/pattern_stimulus.py > pattern_stimulus.spice
 """
 
-FIRST_LAUNCH_NS = 1190.0
+FIRST_LAUNCH_NS = 1230.0
 PERIOD_NS = 10.0
 EDGE_NS = 0.1
 

@@ -4,14 +4,14 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import measure, spicerun  # noqa: E402
+from benches import measure, monitor, spicerun  # noqa: E402
 
 BITS = range(16)
 MONITOR_ROW = 15
 BOARD = 0xAAAA  # checkerboard of the odd monitor row
 
 
-def search_body(supply, stop_ns=1250):
+def search_body(supply, stop_ns=1260):
     """The IP from power-up through the search, with the user port held idle."""
     half = supply / 2
     q = " ".join(f"q{bit}" for bit in BITS)
@@ -141,23 +141,26 @@ def writes(found, supply):
 def minimum_writing_level(trial, low, high, resolution):
     """Bisect the lowest level that writes. trial(level) gives (writes, settled vwl).
 
-    Returns the settled vwl of the lowest passing trial, or None when the range
-    does not hold the threshold (high fails, or low already writes).
+    The ends are tried only when the bisection runs into one of them, so a
+    threshold inside the range costs no trial at either end. Returns the
+    settled vwl of the lowest passing trial, or None when the range does not
+    hold the threshold (high fails, or low already writes).
     """
-    passed, settled = trial(high)
-    if not passed:
-        return None
-    failed, _ = trial(low)
-    if failed:
-        return None
-    best = settled
+    bottom, top = low, high
+    best, failed = None, False
     while high - low > resolution:
         middle = (low + high) / 2
         passed, settled = trial(middle)
         if passed:
             high, best = middle, settled
         else:
-            low = middle
+            low, failed = middle, True
+    if best is None:
+        passed, settled = trial(top)
+        return settled if passed else None
+    if not failed:
+        passed, _ = trial(bottom)
+        return None if passed else best
     return best
 
 
@@ -182,7 +185,13 @@ def largest_step(levels):
 
 def main():
     supply = float(spicerun.environment("SIGNOFF_VDD"))
+    with open(spicerun.environment("SIGNOFF_NETLIST")) as handle:
+        netlist = handle.read()
     out = {}
+
+    # the search and the trials select the monitor row alone
+    def edit(path, text):
+        return monitor.monitor_slice(netlist, text) if path.endswith("array.spice") else text
 
     found = spicerun.values(spicerun.run("levels", spicerun.deck("trim levels", levels_body(), levels=False)))
     levels = spicerun.need(found, *(f"level{code}" for code in range(16)))
@@ -191,7 +200,7 @@ def main():
     out["step_max_mv"] = 1e3 * largest_step(levels)
     out["headroom_mv"] = 1e3 * (supply - levels[15])
 
-    found = spicerun.values(spicerun.run("search", spicerun.deck("trim search", search_body(supply))))
+    found = spicerun.values(spicerun.run("search", spicerun.deck("trim search", search_body(supply), edit=edit)))
     result = search_result(found, supply)
     if result is not None:
         code, settled, flags = result
@@ -203,7 +212,7 @@ def main():
 
     def trial(level):
         count[0] += 1
-        found = spicerun.values(spicerun.run(f"write{count[0]}", spicerun.deck("trim write", write_body(level))))
+        found = spicerun.values(spicerun.run(f"write{count[0]}", spicerun.deck("trim write", write_body(level), edit=edit)))
         return writes(found, supply), spicerun.need(found, "vwl_settled")[0]
 
     # start next to the searched code and fall back to the whole range when the

@@ -1,4 +1,4 @@
-* word-line load on vwl: one selected row switching with wl_en, 15 rows deselected
+* word-line load on vwl: the selected row and the replica row switching with wl_en, 15 rows deselected
 
 .include ../spice/array.spice
 
@@ -35,6 +35,8 @@ xoff14 vss vss wl_en wl14 vwl vdd vss row_driver
 xrow14 wl14 vss wl_held
 xoff15 vss vss wl_en wl15 vwl vdd vss row_driver
 xrow15 wl15 vss wl_held
+xreplica vdd vdd wl_en rwl vwl vdd vss row_driver
+xrowrep rwl vdda vss wl_replica
 .ends wl_load
 
 * bit lines held at vdda, as in precharge
@@ -42,9 +44,18 @@ xrow15 wl15 vss wl_held
 xcells wl vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vss array_row
 .ends wl_row
 
+* replica row as in the array: four replica cells on rwl and the wire, bit lines held at vdda
+.subckt wl_replica rwl vdda vss
+xrep0 vdda vdda rwl vdda vss bitcell_replica
+xrep1 vdda vdda rwl vdda vss bitcell_replica
+xrep2 vdda vdda rwl vdda vss bitcell_replica
+xrep3 vdda vdda rwl vdda vss bitcell_replica
+xcrwl rwl vss cparasitic c=23f
+.ends wl_replica
+
 * deselected row: its driver holds wl at vss, so the cells never load vwl and are kept
-* as their word-line capacitance only, 22.5 fF from an ac analysis of one array_row at tt
-* with wl at 0 V (32 access gates 12.5 fF, wire 10 fF)
+* as their word-line capacitance only: 32 access gates of 0.42 um (17.5 fF, scaled from an
+* ac analysis of one row of 0.3 um cells at tt with wl at 0 V) and 18.4 fF of wire
 .subckt wl_held wl vss
-xcap wl vss cparasitic c=22.5f
+xcap wl vss cparasitic c=36f
 .ends wl_held

@@ -169,6 +169,46 @@ Minimum writing level over the corners
    The static read SNM of the kept cell, nominal devices, at the code the
    search picks, was 258 mV at fs_hot and 326 mV at tt.
 
+Cell outline and the array wire loads
+   The array's wire loads were first taken from a cell of 2.9 um by 1.9 um,
+   which the 1.5 um by 3 um pull-ups cannot fit, so every word-line and
+   bit-line load was low. The outline is now taken from a placement of the
+   six devices: 5.4 um along the word line (two n-diffusions of 0.5 um, two
+   p-diffusions of 1.5 um and four n-well edges of 0.31 um) and 4.0 um along
+   the bit line (the 3 um pull-up gate with a contact at each end). At
+   0.2 fF/um the word line grew from 10 to 18.4 fF, the replica word line
+   from 13 to 23 fF, each bit line from 8 to 15 fF, and the wires along the
+   row drivers and the columns in spice/macro.spice in proportion. The row
+   driver's pitch follows the cell, 4.0 um.
+
+Minimum writing level too close to the top code
+   With the 0.3 um access devices the trim bench measured W at 0.913 V at
+   sf_cold, where code 15 is vref itself (0.990 V). Under mismatch the
+   monitor row's W rose by up to 44 mV, the search clipped at code 15 and
+   one sample failed every probe. The window needs W at most 0.867 V at
+   sf_cold and at least 0.664 V at fs_hot, as the trim bench measures it.
+   The access devices were widened at 0.18 um length, which lowers W alike
+   at every corner. The column bench (benches/cellwrite.sp, run by
+   ``signoff sim records/cellwrite.toml cellwrite``, 15 fF bit lines) gave:
+
+   ============= ============= ============
+   Access width  W at sf_cold  W at fs_hot
+   ============= ============= ============
+   0.30 um       0.902 V       0.731 V
+   0.40 um       0.841 V       0.663 V
+   0.42 um       (not run)     (not run)
+   0.45 um       0.820 V       0.646 V
+   ============= ============= ============
+
+   The 0.30 um row was run with 8 fF bit lines. 0.42 um was chosen to centre
+   W in the window, and the trim bench then gave W of 0.861 V at sf_cold
+   (code 12 chosen, margin 59.8 mV, span_high 130.4 mV) and 0.684 V at
+   fs_hot (code 4, margin 64.4 mV, span_low 31.5 mV), both inside the bounds
+   (``signoff sim signoff/lunwl_selftrim.toml trim --corner sf_cold`` and
+   ``--corner fs_hot``, schematic, 2026-12-23 05:14 UTC). The spread over
+   the two corners grew from 163 to 177 mV, inside the 203 mV between the
+   bounds.
+
 Slow flip near the minimum writing level
    Near W the storage nodes cross only slightly before the word line falls
    and take several nanoseconds to reach the rails, because of the long
@@ -176,6 +216,25 @@ Slow flip near the minimum writing level
    word line fell reported a failed write at fs_hot and 0.72 V that had in
    fact landed by the next access. The search judges a write by reading it
    back in a later cycle, as the benches now do.
+
+Row driver
+----------
+
+Word-line rise at low levels
+   The first drawn row driver (driver PMOS 3 um, NAND3 NMOS 0.9 um each, at
+   a 1.9 um pitch) took 1.83 ns at ss_cold to bring the word line to 90 % of
+   the code 0 level with one row of cells, and 0.61 ns at the code 7 level
+   (the first probe of the search), against the 0.5 ns that the read access
+   budget gives the word line. The PMOS gate sees only vwl, near its
+   threshold at ss_cold, and it conducts only once the NAND stack has pulled
+   wlb well under vwl. With the 4.0 um pitch of the new cell outline the
+   driver PMOS became 6 um in four fingers and the NAND NMOS 1.8 um each,
+   and the rise at code 7 came to 0.386 ns at ss_cold and 0.243 ns at tt,
+   extracted (``signoff run signoff/row_driver.toml``, 2026-12-23). At the
+   1.9 um pitch the driver fingers had been limited to 0.75 um by the pSD
+   spacing to the next row. Stacked plain and mirrored, the cells meet at
+   exactly the metal 1 space, so the active top must stay 0.53 um under the
+   cell edge.
 
 Benches and run time
 --------------------

@@ -66,7 +66,7 @@ two more cases (R1 and R2).
      - medium
      - A make target writes every cell of the array at each rsnm sample's
        chosen level and reports the worst cell against the monitor row.
-     - write-yield make target (not built yet, listed as pending)
+     - ``make write-yield`` (design notes, write yield under mismatch)
    * - DR7
      - The dout latches and the saved-data register are unknown through
        reset, so the reset test fails.
@@ -152,3 +152,105 @@ two more cases (R1 and R2).
        hold are to that edge, the access runs at the next rising edge, and
        the 4.0 ns read access counts from that rising edge.
      - logic testbench (user read and write after ready), datasheet timing
+
+Review of the macro after its first sign-off
+--------------------------------------------
+
+The netlists and the waveforms of a clean-clone sign-off run (pattern, trim
+and rsnm at all five corners, schematic) were read for faults that the rows
+did not show. The plan's second review added P1 and P2. Figures below name
+their runs, which are described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The pull-ups (1.5 um by 3 um) cannot fit the 2.9 um by 1.9 um cell
+       that the array's wire loads assumed, so every word-line and bit-line
+       load was low, and with it access time, droop and supply current.
+     - medium
+     - The outline is taken from a placement of the six devices, 5.4 um by
+       4.0 um, and every wire load of the array, the replica column and the
+       lines along the row drivers and columns is derived from it. The row
+       driver is drawn at the 4.0 um pitch.
+     - pattern and step benches at every corner
+   * - V2
+     - At sf_cold on nominal devices the search chose code 14 and
+       span_high was 69.7 mV. With mismatch, one sample failed every probe
+       and two clipped at code 15 with margins of 16 and 33 mV.
+     - high
+     - W lowered by a wider access device (0.42 um), the regulator's offset
+       cut to under 5 mV one sigma (V7), no limit eased. The trim bench gives
+       W of 0.861 V at sf_cold with code 12 and span_high 130 mV.
+     - ``make write-yield``: every sample's code, flags and failing bits
+   * - V3
+     - vwl droops 18 to 33 mV at each access, more than a code step at
+       sf_cold, because every access charges the selected and the replica
+       word lines from vwl.
+     - medium
+     - The regulator benches now switch both word lines. The droop is
+       budgeted per corner against the step size in the design notes. It
+       lowers the level of the search's probes and of every later write
+       alike, so it stays inside W as the trim bench measures it and is not
+       reduced further.
+     - droop_mv of the pattern and step benches
+   * - V4
+     - After an upward step of four codes lunwl_ctrl waited 4 cycles, while
+       the regulator needed 55 to 70 ns to come within 2 mV.
+     - medium
+     - lunwl_ctrl waits 7 cycles (70 ns) after an upward step of four codes
+       or more. The search makes only one such step (7 to 11), which the
+       step bench measures to 2 mV as settle_up4_2mv_ns, against a row of
+       at most 70 ns.
+     - step bench at every corner (upward_settle row), logic testbench
+   * - V5
+     - The whole sign-off took 46 to 50 minutes and 358 CPU-minutes on 8
+       cores, and every drawn block adds runs.
+     - medium
+     - The trim search runs on the monitor slice, as the rsnm search does,
+       and the bisection costs four write trials where it used to cost six.
+       The CPU minutes of every bench are tabled in the design notes from one
+       whole run.
+     - CI wall time and the per-bench CPU table
+   * - V6
+     - A planted dead address line on the pattern bench could aim at a row
+       that runs at tt only, yet it was not run.
+     - low
+     - The fault tests/faults/dead_address.patch (address bit a1 of the
+       predecoder taken from a0) must fail function_tt.
+     - ``signoff run``, faults check
+   * - V7
+     - The regulator's input offset was about a code step: the whole ladder
+       moved by -27 to +35 mV from sample to sample, the same at code 0 and
+       code 15, which puts code 15 under W at sf_cold or starves the pass
+       device at ss_cold.
+     - high
+     - The OTA's input pair, tails, folding sources and mirror were enlarged
+       for about 5 mV one sigma, and the loop was compensated again for the
+       larger gate loads.
+     - levels bench, 16 samples at ss_cold and sf_cold (levels_offset and
+       levels_headroom rows)
+   * - P1
+     - Code 15 is vref itself, so W at sf_cold must be at most 0.867 V,
+       while it measured 0.913 V, and a +44 mV mismatch sample clipped.
+     - high
+     - Access device 0.3 to 0.42 um at 0.18 um. The trim bench gives W of
+       0.861 V at sf_cold and 0.684 V at fs_hot, inside both bounds.
+     - trim bench at every corner (span_high, level_margin), write-yield
+       run at sf_cold and fs_hot
+   * - P2
+     - Layout matching removes gradients but not random mismatch, so an
+       ABBA pair of the first sizes would keep about 30 mV of offset, and
+       the window does not hold W with it.
+     - high
+     - The pairs that refer mismatch to the input were sized from a
+       mismatch run, for an offset of 3.3 to 3.6 mV one sigma at ss_cold
+       and sf_cold. The loop, step and DAC benches were run again.
+     - levels bench with 16 samples, loop and step rows
+

@@ -43,7 +43,7 @@ module lunwl_ctrl (
   // The monitor's column counter counts the accesses of a probe (0 to 6),
   // because one access covers all 16 columns and there is no column address.
   logic [2:0]  operation;
-  logic [1:0]  settle;
+  logic [2:0]  settle;
   logic [2:0]  probe;
   logic [3:0]  lower;
   logic [3:0]  upper;
@@ -51,11 +51,19 @@ module lunwl_ctrl (
   logic        mismatch;
   logic [15:0] saved;
 
-  // settle cycles after a code step, less the one the step is made in
-  function automatic logic [1:0] settle_after(input logic [3:0] from, input logic [3:0] to);
+  // settle cycles after a code step, less the one the step is made in. The
+  // pass device only sources current, so a large upward step slews on the
+  // OTA's output and needs the longest wait.
+  localparam logic [2:0] SETTLE_SMALL = 3'd2;
+  localparam logic [2:0] SETTLE_LARGE = 3'd3;
+  localparam logic [2:0] SETTLE_RISE  = 3'd6;
+
+  function automatic logic [2:0] settle_after(input logic [3:0] from, input logic [3:0] to);
     logic [3:0] step;
     step = (from > to) ? from - to : to - from;
-    return (step >= 4'd4) ? 2'd3 : 2'd2;
+    if (step < 4'd4)
+      return SETTLE_SMALL;
+    return (to > from) ? SETTLE_RISE : SETTLE_LARGE;
   endfunction
 
   function automatic logic [3:0] midpoint(input logic [3:0] low, input logic [3:0] high);
@@ -112,7 +120,7 @@ module lunwl_ctrl (
       state     <= START;
       row       <= MONITOR_ROW;
       operation <= 3'd0;
-      settle    <= 2'd0;
+      settle    <= 3'd0;
       probe     <= 3'd0;
       lower     <= 4'd0;
       upper     <= TOP_CODE;
@@ -148,8 +156,8 @@ module lunwl_ctrl (
 
         // wait for vwl, then start the probe with a checkerboard write
         SETTLE: begin
-          if (settle != 2'd0) begin
-            settle <= settle - 2'd1;
+          if (settle != 3'd0) begin
+            settle <= settle - 3'd1;
           end else begin
             // save read, still held by the output latches
             if (probe == 3'd0)
@@ -196,8 +204,8 @@ module lunwl_ctrl (
 
         // settle at the chosen code and restore the monitor row once more
         TRIM: begin
-          if (settle != 2'd0) begin
-            settle <= settle - 2'd1;
+          if (settle != 3'd0) begin
+            settle <= settle - 3'd1;
           end else begin
             m_en  <= 1'b1;
             m_we  <= 1'b1;

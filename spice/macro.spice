@@ -1,5 +1,5 @@
 * the macro: array, periphery, timing and the word-line regulator
-* floorplan estimate: array 50 um wide and 30 um tall, periphery below, row drivers at the left
+* floorplan estimate: array 92 um wide and 64 um tall, periphery below, row drivers at the left
 
 .subckt lunwl_macro clk rst_n en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 code3 vref vwl vdd vdda vss
 
@@ -79,18 +79,18 @@ xregulator vdac vwl vwl vdd vss wl_regulator
 
 * control wires, floorplan estimate at 0.2 fF/um
 xcclk clk vss cparasitic c=16f
-xcwlen wl_en vss cparasitic c=12f
-xcpch pch_b vss cparasitic c=12f
-xcsae sae vss cparasitic c=12f
-xcwen wen vss cparasitic c=12f
+xcwlen wl_en vss cparasitic c=15f
+xcpch pch_b vss cparasitic c=20f
+xcsae sae vss cparasitic c=20f
+xcwen wen vss cparasitic c=20f
 xclatg lat_g vss cparasitic c=20f
-xcpa0 pa0 vss cparasitic c=6f
-xcpb0 pb0 vss cparasitic c=6f
-xcpa1 pa1 vss cparasitic c=6f
-xcpb1 pb1 vss cparasitic c=6f
-xcpa2 pa2 vss cparasitic c=6f
-xcpb2 pb2 vss cparasitic c=6f
-xcpa3 pa3 vss cparasitic c=6f
-xcpb3 pb3 vss cparasitic c=6f
-xcvwl vwl vss cparasitic c=12f
+xcpa0 pa0 vss cparasitic c=13f
+xcpb0 pb0 vss cparasitic c=13f
+xcpa1 pa1 vss cparasitic c=13f
+xcpb1 pb1 vss cparasitic c=13f
+xcpa2 pa2 vss cparasitic c=13f
+xcpb2 pb2 vss cparasitic c=13f
+xcpa3 pa3 vss cparasitic c=13f
+xcpb3 pb3 vss cparasitic c=13f
+xcvwl vwl vss cparasitic c=15f
 .ends

@@ -109,6 +109,9 @@ module lunwl_ctrl_tb;
   // search accesses: monitor row only, settled code, recorded in order
   localparam int ACCESS_LIMIT = 64;
 
+  // cycles that the regulator needs after an upward step of four codes or more
+  localparam int RISE_SETTLE = 7;
+
   realtime code_changed;
   logic    access_write [ACCESS_LIMIT];
   logic [15:0] access_data [ACCESS_LIMIT];
@@ -118,7 +121,10 @@ module lunwl_ctrl_tb;
 
   always @(code) begin
     if (rst_n && !$isunknown(code_before)) begin
-      settle_needed = ((code > code_before) ? code - code_before : code_before - code) >= 4 ? 4 : 3;
+      if (((code > code_before) ? code - code_before : code_before - code) < 4)
+        settle_needed = 3;
+      else
+        settle_needed = (code > code_before) ? RISE_SETTLE : 4;
       code_changed  = $realtime;
     end
     code_before = code;

@@ -2,7 +2,7 @@ import os
 import tempfile
 import unittest
 
-from benches import rsnm, spicerun, trim
+from benches import monitor, rsnm, spicerun, trim
 
 
 class Bisection(unittest.TestCase):
@@ -19,6 +19,21 @@ class Bisection(unittest.TestCase):
         found = trim.minimum_writing_level(trial, 0.45, 1.24, 0.001)
         self.assertAlmostEqual(found, 0.7731 - 0.004, delta=0.0011)
         self.assertLessEqual(len(calls), 12)
+
+    def test_inside_costs_no_end_trials(self):
+        trial, calls = self.trial_with(0.80)
+        trim.minimum_writing_level(trial, 0.77, 0.81, 0.004)
+        self.assertEqual(len(calls), 4)
+        self.assertTrue(all(0.77 < level < 0.81 for level in calls))
+
+    def test_threshold_next_to_either_end(self):
+        trial, calls = self.trial_with(0.8095)
+        self.assertAlmostEqual(trim.minimum_writing_level(trial, 0.77, 0.81, 0.004), 0.806, delta=1e-9)
+        self.assertEqual(calls[-1], 0.81)
+        trial, calls = self.trial_with(0.7705)
+        found = trim.minimum_writing_level(trial, 0.77, 0.81, 0.004)
+        self.assertAlmostEqual(found, 0.7725 - 0.004, delta=1e-9)
+        self.assertEqual(calls[-1], 0.77)
 
     def test_reports_settled_level_not_trial(self):
         trial, _ = self.trial_with(0.9, droop=0.02)
@@ -152,11 +167,12 @@ class MonitorSlice(unittest.TestCase):
         "XM6 blb wl qb vss sg13_lv_nmos w=0.3u l=0.18u",
         ".ends",
     ])
-    array = "\n".join(f"xrow{row} wl{row} " + " ".join(f"bl{bit} blb{bit}" for bit in range(16)) + " vdda vss array_row"
+    array = "\n".join([".subckt array_row wl vdda vss", "x0 bl0 blb0 wl vdda vss bitcell",
+                       "xcwa wl vss cparasitic c=7f", ".ends"]) + "\n" + "\n".join(f"xrow{row} wl{row} " + " ".join(f"bl{bit} blb{bit}" for bit in range(16)) + " vdda vss array_row"
                       for row in range(16))
 
     def test_only_the_monitor_row_stays_whole(self):
-        rows = [line for line in rsnm.monitor_slice(self.cell, self.array).splitlines() if line.startswith("xrow")]
+        rows = [line for line in monitor.monitor_slice(self.cell, self.array).splitlines() if line.startswith("xrow")]
         self.assertEqual(len(rows), 16)
         self.assertTrue(rows[15].endswith(" array_row"))
         self.assertTrue(rows[0].endswith(" array_access_row0"))
@@ -164,7 +180,7 @@ class MonitorSlice(unittest.TestCase):
         self.assertTrue(rows[14].endswith(" array_access_row0"))
 
     def test_access_devices_hold_opposite_levels(self):
-        text = rsnm.monitor_slice(self.cell, self.array)
+        text = monitor.monitor_slice(self.cell, self.array)
         self.assertIn("XM5 bl wl vss vss", text)
         self.assertIn("XM6 blb wl vdda vss", text)
         self.assertIn("XM5 bl wl vdda vss", text)
@@ -173,8 +189,16 @@ class MonitorSlice(unittest.TestCase):
 
     def test_missing_rows_or_cell_fail(self):
         with self.assertRaises(spicerun.SpiceError):
-            rsnm.monitor_slice(self.cell, self.array.replace("xrow15", "xrowx"))
+            monitor.monitor_slice(self.cell, self.array.replace("xrow15", "xrowx"))
         with self.assertRaises(spicerun.SpiceError):
-            rsnm.monitor_slice(self.cell.replace("XM6 blb wl", "XM6 blb q"), self.array)
+            monitor.monitor_slice(self.cell.replace("XM6 blb wl", "XM6 blb q"), self.array)
         with self.assertRaises(spicerun.SpiceError):
-            rsnm.monitor_slice("", self.array)
+            monitor.monitor_slice("", self.array)
+
+    def test_reduced_rows_keep_the_word_line_wire(self):
+        text = monitor.monitor_slice(self.cell, self.array)
+        self.assertEqual(text.count("xcwa wl vss cparasitic c=7f"), 3)
+
+    def test_array_row_without_wire_fails(self):
+        with self.assertRaises(spicerun.SpiceError):
+            monitor.monitor_slice(self.cell, self.array.replace("xcwa wl vss cparasitic c=7f", ""))

@@ -6,17 +6,17 @@ S {}
 E {}
 T {access} -380 -300 0 0 0.3 0.3 {}
 T {cross-coupled inverters on vdda} -40 -300 0 0 0.3 0.3 {}
-T {0.3u/0.18u: 0.18u is stronger than 0.13u at low vwl (halo)} -380 -260 0 0 0.15 0.15 {}
-T {and half as corner-sensitive; gate charge 0.4 fC at 0.8 V} -380 -240 0 0 0.15 0.15 {}
+T {0.42u/0.18u: 0.18u is stronger than 0.13u at low vwl (halo);} -380 -260 0 0 0.15 0.15 {}
+T {0.42u centres w in the code window at sf_cold and fs_hot} -380 -240 0 0 0.15 0.15 {}
 T {1.5u/3u: long l keeps w inside the code window,} 60 -260 0 0 0.15 0.15 {}
 T {w puts w at fs_hot above code 1} 60 -240 0 0 0.15 0.15 {}
-T {0.45u: 1.5x access width, read snm} 60 60 0 0 0.15 0.15 {}
+T {0.45u at 0.13u: beta 1.5 over the access device, read snm} 60 60 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=M3 l=3u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M4 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 -100 0 0 {name=M5 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M6 l=0.18u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 -100 0 0 {name=M5 l=0.18u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -100 0 0 {name=M6 l=0.18u w=0.42u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=qb}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=vdda}
 C {lab_pin.sym} 20 -200 0 0 {name=l3 lab=vdda}

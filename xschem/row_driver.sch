@@ -8,17 +8,17 @@ T {row gate} -40 -300 0 0 0.3 0.3 {}
 T {word-line driver on vwl} 560 -300 0 0 0.3 0.3 {}
 T {0.6u: three in parallel pull wlb up fast enough} 60 -260 0 0 0.15 0.15 {}
 T {wl_en last, nearest wlb} 60 -20 0 0 0.15 0.15 {}
-T {0.9u: three in series, 3x the inverter's nmos} 60 110 0 0 0.15 0.15 {}
-T {3u: Vgs is only vwl (0.64 V at code 0), 32 access gates and 60 um of wire} 660 -240 0 0 0.15 0.15 {}
+T {1.8u: three in series pull wlb low before the driver pmos conducts} 60 110 0 0 0.15 0.15 {}
+T {6u: Vgs is only vwl, 32 access gates and 92 um of wire, 0.4 ns at ss_cold and code 7} 660 -240 0 0 0.15 0.15 {}
 T {well on vwl, so no body effect} 660 -220 0 0 0.15 0.15 {}
 T {1u: holds wl low against bit-line coupling} 660 -20 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -200 0 0 {name=M2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -200 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M5 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M7 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M5 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M6 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M7 l=0.13u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 0 0 0 {name=M8 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 -200 0 0 {name=l1 lab=pa}
 C {lab_pin.sym} 20 -230 0 0 {name=l2 lab=vdd}

@@ -7,17 +7,24 @@ E {}
 T {bias} -40 -500 0 0 0.3 0.3 {}
 T {4 x 37 kOhm from vdd sets 6 uA at tt into the nmos unit, no start-up state} -40 -470 0 0 0.15 0.15 {}
 T {pmos unit and cascode bias: rc lowers the cascode gate so the folding sources keep about 0.1 V} 600 -470 0 0 0.15 0.15 {}
-T {input pair, weak inversion, folded} -40 -100 0 0 0.3 0.3 {}
-T {split tails with rd between the sources: gm about 20 uS with no dc drop, so the pair works from 0.64 V} -40 -70 0 0 0.15 0.15 {}
+T {mb1, mb3 three 4.5u x 6u units, the tails' own unit, so each tail carries 2/3 of the reference; mb2 8u x 2u is one half of m12} 600 -450 0 0 0.15 0.15 {}
+T {input pair, folded} -40 -100 0 0 0.3 0.3 {}
+T {split tails with rd (about 13 kOhm) between the sources: gm about 53 uS with no dc drop, so the pair works from 0.64 V} -40 -70 0 0 0.15 0.15 {}
 T {folded drains sit about 0.1 V under vdd, so the pair also works at 1.01 V in with 1.08 V supply} -40 -50 0 0 0.15 0.15 {}
+T {offset about 3 mV one sigma, set by gate area; the terms below are one device's share at tt} -40 -30 0 0 0.15 0.15 {}
+T {m1, m2 two 6u x 1u halves each: 1.1 mV, narrow enough to keep the drain load on f1 and f2 small} -40 -10 0 0 0.15 0.15 {}
+T {m3, m4 two 4.5u x 6u halves and m5, m6 two 9u x 3u halves: long gates, so each current source adds 0.2 to 0.4 mV} -40 10 0 0 0.15 0.15 {}
+T {m9, m10 two 0.5u x 2.5u halves: the largest term, 1.7 mV; a longer gate pulls the o1 pole toward the crossover} -40 30 0 0 0.15 0.15 {}
+T {matched devices are drawn as two halves (ABBA) and kept as halves here, because the model gives a 4.5u finger 18 % less current per um than a 9u one} -40 50 0 0 0.15 0.15 {}
 T {second stage and compensation} 800 -100 0 0 0.3 0.3 {}
-T {cc 0.53 pF and rz 61 kOhm from the broken-loop ac: zero near 5 MHz, on the vwl pole, crossover 32 to 82 MHz} 800 -70 0 0 0.15 0.15 {}
+T {cc four 19.5 um units (2.3 pF) and rz 14.6 kOhm from the broken-loop ac: zero near 5 MHz, on the vwl pole, crossover 5 to 45 MHz} 800 -70 0 0 0.15 0.15 {}
 T {the zero must sit on the vwl pole (gds of pass and rl over cl): either way a 40 ns tail spoils the 2 mV settling} 800 -50 0 0 0.15 0.15 {}
-T {m11 2u x 0.5u keeps o2 light, so rz can be large without a pole near the crossover} 800 -30 0 0 0.15 0.15 {}
+T {m11 2.5u x 0.5u keeps o2 light, so rz can be large without a pole near the crossover} 800 -30 0 0 0.15 0.15 {}
+T {a wider m11 sits o2 near its floor at fs_hot, and the start-up there passes 500 ns} 800 -10 0 0 0.15 0.15 {}
 T {pass device, bleed and decoupling} 1200 -100 0 0 0.3 0.3 {}
 T {pass 40u: keeps gain at code 15 and ss_cold, where only 70 mV is left across it} 1200 -70 0 0 0.15 0.15 {}
 T {rl 20 kOhm rppd bleed, 32 to 50 uA over the codes: with the pass gds it sets the vwl pole near 5 MHz and follows rz over the resistor corner} 1200 -50 0 0 0.15 0.15 {}
-T {cl 2 pF of cmim: word-line charge droops vwl by about 12 mV} 1200 -30 0 0 0.15 0.15 {}
+T {cl four 18.25 um units of cmim (2 pF): the selected and the replica word line droop vwl by 30 to 35 mV} 1200 -30 0 0 0.15 0.15 {}
 T {downward-step sink} 1600 -100 0 0 0.3 0.3 {}
 T {m14 copies about 1/6 of the pass current against 1.8 uA from m17; when the loop shuts the pass} 1600 -70 0 0 0.15 0.15 {}
 T {(below about 10 uA) sinkg rises and m18 pulls vwl down, so an 8-code step slews in a few ns} 1600 -50 0 0 0.15 0.15 {}
@@ -35,12 +42,12 @@ C {lab_pin.sym} 120 -350 0 0 {name=l6 lab=nr3}
 C {sg13g2_pr/rppd.sym} 200 -380 0 0 {name=RB4 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -410 0 0 {name=l7 lab=nr3}
 C {lab_pin.sym} 200 -350 0 0 {name=l8 lab=nbias}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=MB1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=MB1A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -380 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} 420 -410 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 420 -350 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -380 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MB2 l=1u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l13 lab=pbias}
 C {lab_pin.sym} 620 -430 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 620 -370 0 0 {name=l15 lab=pbias}
@@ -48,78 +55,87 @@ C {lab_pin.sym} 620 -400 0 0 {name=l16 lab=vdd}
 C {sg13g2_pr/rppd.sym} 620 -320 0 0 {name=RC w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -350 0 0 {name=l17 lab=pbias}
 C {lab_pin.sym} 620 -290 0 0 {name=l18 lab=pcasc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=MB3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=MB3A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -240 0 0 {name=l19 lab=nbias}
 C {lab_pin.sym} 620 -270 0 0 {name=l20 lab=pcasc}
 C {lab_pin.sym} 620 -210 0 0 {name=l21 lab=vss}
 C {lab_pin.sym} 620 -240 0 0 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1A l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l23 lab=vdac}
 C {lab_pin.sym} 20 70 0 0 {name=l24 lab=f1}
 C {lab_pin.sym} 20 130 0 0 {name=l25 lab=s1}
 C {lab_pin.sym} 20 100 0 0 {name=l26 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M2 l=0.35u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M2A l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 100 0 0 {name=l27 lab=vfb}
 C {lab_pin.sym} 220 70 0 0 {name=l28 lab=f2}
 C {lab_pin.sym} 220 130 0 0 {name=l29 lab=s2}
 C {lab_pin.sym} 220 100 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RD w=0.5e-6 l=160e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RD w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l31 lab=s1}
 C {lab_pin.sym} 100 330 0 0 {name=l32 lab=s2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 200 0 0 {name=l33 lab=nbias}
 C {lab_pin.sym} 20 170 0 0 {name=l34 lab=s1}
 C {lab_pin.sym} 20 230 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l36 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M4 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M4A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l37 lab=nbias}
 C {lab_pin.sym} 220 170 0 0 {name=l38 lab=s2}
 C {lab_pin.sym} 220 230 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 220 200 0 0 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M5 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M5A l=3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 0 0 0 {name=l41 lab=pbias}
 C {lab_pin.sym} 420 -30 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 420 30 0 0 {name=l43 lab=f1}
 C {lab_pin.sym} 420 0 0 0 {name=l44 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 0 0 0 {name=M6A l=3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 0 0 0 {name=l45 lab=pbias}
 C {lab_pin.sym} 620 -30 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 620 30 0 0 {name=l47 lab=f2}
 C {lab_pin.sym} 620 0 0 0 {name=l48 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M7 l=0.35u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 100 0 0 {name=M7A l=0.35u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 380 100 0 0 {name=l49 lab=pcasc}
 C {lab_pin.sym} 420 70 0 0 {name=l50 lab=f1}
 C {lab_pin.sym} 420 130 0 0 {name=l51 lab=o1}
 C {lab_pin.sym} 420 100 0 0 {name=l52 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M8 l=0.35u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 100 0 0 {name=M8A l=0.35u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 100 0 0 {name=l53 lab=pcasc}
 C {lab_pin.sym} 620 70 0 0 {name=l54 lab=f2}
 C {lab_pin.sym} 620 130 0 0 {name=l55 lab=o2}
 C {lab_pin.sym} 620 100 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M9 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M9A l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l57 lab=o1}
 C {lab_pin.sym} 420 170 0 0 {name=l58 lab=o1}
 C {lab_pin.sym} 420 230 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M10 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M10A l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l61 lab=o1}
 C {lab_pin.sym} 620 170 0 0 {name=l62 lab=o2}
 C {lab_pin.sym} 620 230 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 620 200 0 0 {name=l64 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M11 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 100 0 0 {name=M11 l=0.5u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 100 0 0 {name=l65 lab=o2}
 C {lab_pin.sym} 820 70 0 0 {name=l66 lab=gate}
 C {lab_pin.sym} 820 130 0 0 {name=l67 lab=vss}
 C {lab_pin.sym} 820 100 0 0 {name=l68 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M12 l=1u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=M12A l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 0 0 0 {name=l69 lab=pbias}
 C {lab_pin.sym} 820 -30 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l71 lab=gate}
 C {lab_pin.sym} 820 0 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC model=cap_cmim w=19u l=19u m=1 spiceprefix=X}
-C {lab_pin.sym} 1000 -30 0 0 {name=l73 lab=gate}
-C {lab_pin.sym} 1000 30 0 0 {name=l74 lab=nz}
-C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=RZ w=0.5e-6 l=120e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC1 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -30 0 0 {name=lcc1 lab=gate}
+C {lab_pin.sym} 1000 30 0 0 {name=lcc2 lab=nz}
+C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=CC2 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1060 -30 0 0 {name=lcc3 lab=gate}
+C {lab_pin.sym} 1060 30 0 0 {name=lcc4 lab=nz}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=CC3 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 0 {name=lcc5 lab=gate}
+C {lab_pin.sym} 1120 30 0 0 {name=lcc6 lab=nz}
+C {sg13g2_pr/cap_cmim.sym} 1180 0 0 0 {name=CC4 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {lab_pin.sym} 1180 -30 0 0 {name=lcc7 lab=gate}
+C {lab_pin.sym} 1180 30 0 0 {name=lcc8 lab=nz}
+C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=RZ w=0.5e-6 l=28.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 70 0 0 {name=l75 lab=nz}
 C {lab_pin.sym} 1000 130 0 0 {name=l76 lab=o2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -130,9 +146,18 @@ C {lab_pin.sym} 1220 0 0 0 {name=l80 lab=vdd}
 C {sg13g2_pr/rppd.sym} 1200 100 0 0 {name=RL w=0.5e-6 l=39e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 70 0 0 {name=l81 lab=vwl}
 C {lab_pin.sym} 1200 130 0 0 {name=l82 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CL model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
-C {lab_pin.sym} 1400 -30 0 0 {name=l83 lab=vwl}
-C {lab_pin.sym} 1400 30 0 0 {name=l84 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1400 0 0 0 {name=CL1 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1400 -30 0 0 {name=lcl1 lab=vwl}
+C {lab_pin.sym} 1400 30 0 0 {name=lcl2 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1460 0 0 0 {name=CL2 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 0 {name=lcl3 lab=vwl}
+C {lab_pin.sym} 1460 30 0 0 {name=lcl4 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1520 0 0 0 {name=CL3 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1520 -30 0 0 {name=lcl5 lab=vwl}
+C {lab_pin.sym} 1520 30 0 0 {name=lcl6 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1580 0 0 0 {name=CL4 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
+C {lab_pin.sym} 1580 -30 0 0 {name=lcl7 lab=vwl}
+C {lab_pin.sym} 1580 30 0 0 {name=lcl8 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M14 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l85 lab=gate}
 C {lab_pin.sym} 1620 -30 0 0 {name=l86 lab=vdd}
@@ -148,7 +173,7 @@ C {lab_pin.sym} 1780 100 0 0 {name=l93 lab=rep}
 C {lab_pin.sym} 1820 70 0 0 {name=l94 lab=sinkg}
 C {lab_pin.sym} 1820 130 0 0 {name=l95 lab=vss}
 C {lab_pin.sym} 1820 100 0 0 {name=l96 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M17 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 0 0 0 {name=M17 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1780 0 0 0 {name=l97 lab=pbias}
 C {lab_pin.sym} 1820 -30 0 0 {name=l98 lab=vdd}
 C {lab_pin.sym} 1820 30 0 0 {name=l99 lab=sinkg}
@@ -163,3 +188,78 @@ C {ipin.sym} -400 -580 0 0 {name=p2 lab=vfb}
 C {opin.sym} -300 -560 0 0 {name=p3 lab=vwl}
 C {iopin.sym} -300 -540 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -300 -520 0 0 {name=p5 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M1B l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=lu23 lab=vdac}
+C {lab_pin.sym} 20 770 0 0 {name=lu24 lab=f1}
+C {lab_pin.sym} 20 830 0 0 {name=lu25 lab=s1}
+C {lab_pin.sym} 20 800 0 0 {name=lu26 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 800 0 0 {name=M2B l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 800 0 0 {name=lu27 lab=vfb}
+C {lab_pin.sym} 220 770 0 0 {name=lu28 lab=f2}
+C {lab_pin.sym} 220 830 0 0 {name=lu29 lab=s2}
+C {lab_pin.sym} 220 800 0 0 {name=lu30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=M3B l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} -20 900 0 0 {name=lu33 lab=nbias}
+C {lab_pin.sym} 20 870 0 0 {name=lu34 lab=s1}
+C {lab_pin.sym} 20 930 0 0 {name=lu35 lab=vss}
+C {lab_pin.sym} 20 900 0 0 {name=lu36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 900 0 0 {name=M4B l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 900 0 0 {name=lu37 lab=nbias}
+C {lab_pin.sym} 220 870 0 0 {name=lu38 lab=s2}
+C {lab_pin.sym} 220 930 0 0 {name=lu39 lab=vss}
+C {lab_pin.sym} 220 900 0 0 {name=lu40 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 700 0 0 {name=M5B l=3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 700 0 0 {name=lu41 lab=pbias}
+C {lab_pin.sym} 420 670 0 0 {name=lu42 lab=vdd}
+C {lab_pin.sym} 420 730 0 0 {name=lu43 lab=f1}
+C {lab_pin.sym} 420 700 0 0 {name=lu44 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 700 0 0 {name=M6B l=3u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 700 0 0 {name=lu45 lab=pbias}
+C {lab_pin.sym} 620 670 0 0 {name=lu46 lab=vdd}
+C {lab_pin.sym} 620 730 0 0 {name=lu47 lab=f2}
+C {lab_pin.sym} 620 700 0 0 {name=lu48 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 800 0 0 {name=M7B l=0.35u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 800 0 0 {name=lu49 lab=pcasc}
+C {lab_pin.sym} 420 770 0 0 {name=lu50 lab=f1}
+C {lab_pin.sym} 420 830 0 0 {name=lu51 lab=o1}
+C {lab_pin.sym} 420 800 0 0 {name=lu52 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 800 0 0 {name=M8B l=0.35u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 800 0 0 {name=lu53 lab=pcasc}
+C {lab_pin.sym} 620 770 0 0 {name=lu54 lab=f2}
+C {lab_pin.sym} 620 830 0 0 {name=lu55 lab=o2}
+C {lab_pin.sym} 620 800 0 0 {name=lu56 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M9B l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 900 0 0 {name=lu57 lab=o1}
+C {lab_pin.sym} 420 870 0 0 {name=lu58 lab=o1}
+C {lab_pin.sym} 420 930 0 0 {name=lu59 lab=vss}
+C {lab_pin.sym} 420 900 0 0 {name=lu60 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M10B l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 900 0 0 {name=lu61 lab=o1}
+C {lab_pin.sym} 620 870 0 0 {name=lu62 lab=o2}
+C {lab_pin.sym} 620 930 0 0 {name=lu63 lab=vss}
+C {lab_pin.sym} 620 900 0 0 {name=lu64 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 700 0 0 {name=M12B l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 700 0 0 {name=lu69 lab=pbias}
+C {lab_pin.sym} 820 670 0 0 {name=lu70 lab=vdd}
+C {lab_pin.sym} 820 730 0 0 {name=lu71 lab=gate}
+C {lab_pin.sym} 820 700 0 0 {name=lu72 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MB1B l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 320 0 0 {name=ly9 lab=nbias}
+C {lab_pin.sym} 420 290 0 0 {name=ly10 lab=nbias}
+C {lab_pin.sym} 420 350 0 0 {name=ly11 lab=vss}
+C {lab_pin.sym} 420 320 0 0 {name=ly12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MB1C l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1020 0 0 {name=lz9 lab=nbias}
+C {lab_pin.sym} 420 990 0 0 {name=lz10 lab=nbias}
+C {lab_pin.sym} 420 1050 0 0 {name=lz11 lab=vss}
+C {lab_pin.sym} 420 1020 0 0 {name=lz12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MB3B l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 460 0 0 {name=ly19 lab=nbias}
+C {lab_pin.sym} 620 430 0 0 {name=ly20 lab=pcasc}
+C {lab_pin.sym} 620 490 0 0 {name=ly21 lab=vss}
+C {lab_pin.sym} 620 460 0 0 {name=ly22 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1160 0 0 {name=MB3C l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 580 1160 0 0 {name=lz19 lab=nbias}
+C {lab_pin.sym} 620 1130 0 0 {name=lz20 lab=pcasc}
+C {lab_pin.sym} 620 1190 0 0 {name=lz21 lab=vss}
+C {lab_pin.sym} 620 1160 0 0 {name=lz22 lab=vss}

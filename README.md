@@ -64,9 +64,9 @@ not built stand in `signoff/pending`.
 ## Set-up and use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice 45 with XSPICE and its Icarus shim, xschem, Icarus Verilog, Python 3
+ngspice 45 with XSPICE and its Icarus shim, xschem, Magic, Icarus Verilog, Python 3
 (standard library only; the datasheet plots use matplotlib, which `make plots`
-installs into a virtual environment under `build/`) and the `signoff` command. `signoff` is the project's
+installs into a virtual environment under `build/`), the KLayout Python module for `$PYTHON_EXE` (it adds the EXTBlock layer to the drawn resistors and draws the layout pictures) and the `signoff` command. `signoff` is the project's
 sign-off tool and is required: only a last line of `SIGNOFF PASS` from
 `signoff run` is signed off. Rows that are not met yet stand in
 `signoff/pending` with their figures and reasons.
