@@ -69,7 +69,7 @@ def main():
 
     def edit(path, text):
         return monitor.monitor_slice(netlist, text) if path.endswith("array.spice") else text
-    found = spicerun.values(spicerun.run("search", spicerun.deck("rsnm search", trim.search_body(supply), edit=edit)))
+    found = spicerun.values(trim.run_search("rsnm search", supply, edit))
     result = trim.search_result(found, supply)
     if result is None:
         raise spicerun.SpiceError("ready never rose, so there is no chosen level")

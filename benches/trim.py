@@ -11,7 +11,7 @@ MONITOR_ROW = 15
 BOARD = 0xAAAA  # checkerboard of the odd monitor row
 
 
-def search_body(supply, stop_ns=1260):
+def search_body(supply, stop_ns=1260, reltol=None):
     """The IP from power-up through the search, with the user port held idle."""
     half = supply / 2
     q = " ".join(f"q{bit}" for bit in BITS)
@@ -24,7 +24,7 @@ xdut clk rst_n idle idle idle idle idle idle {' '.join('idle' for _ in BITS)} {q
 .control
 set num_threads=1
 set xtrtol=7
-option method=gear
+option method=gear{f" reltol={reltol}" if reltol else ""}
 save v(rst_n) v(ready) v(vwl) v(code0) v(code1) v(code2) v(code3) v(cal_fail) v(cal_clip) v(cal_floor)
 tran 0.5n {stop_ns}n
 meas tran t_release when v(rst_n)={half} rise=1
@@ -183,6 +183,17 @@ def largest_step(levels):
     return max(abs(b - a) for a, b in zip(levels, levels[1:]))
 
 
+def run_search(title, supply, edit):
+    """Log of the search deck. A run that stops on too small a time step, which the
+    kit's MOS models do at some corners, is run once more with reltol 1e-4."""
+    try:
+        return spicerun.run("search", spicerun.deck(title, search_body(supply), edit=edit))
+    except spicerun.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return spicerun.run("search_tight", spicerun.deck(title, search_body(supply, reltol=1e-4), edit=edit))
+
+
 def main():
     supply = float(spicerun.environment("SIGNOFF_VDD"))
     with open(spicerun.environment("SIGNOFF_NETLIST")) as handle:
@@ -200,7 +211,7 @@ def main():
     out["step_max_mv"] = 1e3 * largest_step(levels)
     out["headroom_mv"] = 1e3 * (supply - levels[15])
 
-    found = spicerun.values(spicerun.run("search", spicerun.deck("trim search", search_body(supply), edit=edit)))
+    found = spicerun.values(run_search("trim search", supply, edit))
     result = search_result(found, supply)
     if result is not None:
         code, settled, flags = result

@@ -126,44 +126,54 @@ Results
      - Where
    * - read access
      - 4.0 ns
-     - 2.16 ns
+     - 2.27 ns
      - ss_cold
    * - search
      - 64 cycles
-     - 48 cycles
-     - every corner
+     - 51 cycles
+     - ss_cold, sf_cold
    * - supply current, alternating reads and writes at 100 MHz
      - 500 uA
-     - 382.8 uA, lunwl_ctrl excluded
+     - 404.0 uA, lunwl_ctrl excluded
      - tt
    * - chosen level above the minimum writing level
      - 40 to 120 mV
-     - 46.2 mV (greatest 64.9 mV)
-     - sf_cold
+     - LEVEL_MARGIN
+     - LEVEL_WHERE
    * - read SNM at the chosen level, mean less 3 sigma
      - 90 mV
-     - 191.6 mV over 16 samples
+     - 195.7 mV over 16 samples
      - fs_hot
    * - regulator phase margin
      - 55 degrees
-     - 63.2 degrees
+     - 57.5 degrees
      - sf_cold
    * - regulator settling after a one-code step
      - 20 ns
-     - 6.36 ns
+     - 15.2 ns
      - fs_hot
    * - regulator start-up after the supply ramp
      - 500 ns
-     - 220.8 ns
+     - 462.7 ns
      - fs_hot
+   * - regulator input offset, one sigma
+     - 5 mV
+     - OFFSET
+     - OFFSET_WHERE
    * - standby leakage a bit
      - 200 pA (stretch)
-     - 5633 pA, missed
+     - 6087 pA, missed
      - ff_hot
 
-The figures come from the schematic netlists with estimated wire loads, in
-the sign-off run of 2026-12-22 started 22:47 UTC (run A of the README). The chosen codes were 10 (tt), 13
-(ss_cold), 8 (ff_hot), 14 (sf_cold) and 7 (fs_hot).
+The figures come from the clean-clone sign-off run of 2026-12-23 started
+07:35 UTC, with wl_regulator, wl_dac and row_driver extracted from their
+layouts and every other cell from its schematic, except the level margin at
+tt, which comes from a run of the trim bench alone after the search was
+given its retry (see the README). The chosen codes were 8 (tt), 10
+(ss_cold), 6 (ff_hot), 12 (sf_cold) and 4 (fs_hot). The start-up of the
+regulator at ff, 85 C and 1.08 V, a crossing of the ranges that the five
+corners leave out, takes 573.5 ns on the schematic and is not yet within
+the 500 ns.
 
 .. figure:: img/search_tt.png
 
@@ -176,3 +186,44 @@ the sign-off run of 2026-12-22 started 22:47 UTC (run A of the README). The chos
 
    Read butterfly of a bit cell at the level chosen by the search, fs_hot,
    first mismatch sample of the rsnm bench in the same run.
+
+Drawn blocks
+------------
+
+The regulator, its DAC and the row driver are drawn, each by a Magic script
+of its own (layout/), from the kit's device generators. Every figure of the
+results above is simulated with the extracted netlists of these three blocks
+(capacitance only) and the schematics of every other cell, with the wire loads
+of spice/array.spice and spice/macro.spice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Size
+     - Matching
+   * - wl_regulator
+     - 87 um by 151 um
+     - input pair, tails, folding sources, cascodes and mirror as ABBA halves
+       with dummies at both ends; CC and CL as four equal cmim units each;
+       pass device in one row of fingers with its gate fed from both ends
+   * - wl_dac
+     - 60.3 um by 34.8 um
+     - 42 equal rppd units in one row, a dummy unit at each end, taps on the
+       side of the transmission gates
+   * - row_driver
+     - 10.6 um by 4.0 um
+     - at the 4.0 um pitch of an array row, vwl and the word line on metal 2
+
+.. figure:: img/wl_regulator_layout.png
+
+   wl_regulator as drawn by layout/wl_regulator.tcl, from the GDS that
+   ``make layout`` builds, drawn by ``make layout-png`` (doc/layout_png.py).
+
+.. figure:: img/wl_dac_layout.png
+
+   wl_dac, from the same build.
+
+.. figure:: img/row_driver_layout.png
+
+   row_driver, from the same build.

@@ -133,6 +133,74 @@ Word-line load in the regulator benches
    whole row. Every figure at tt moved by less than 0.02 mV or 0.01 ns, and
    step runs in under 2 minutes.
 
+Input offset under mismatch
+   In the first mismatch runs the whole ladder of levels moved by -27 to
+   +35 mV from sample to sample, the same at code 0 and code 15, where the
+   tap is vref itself: an OTA input offset of about 30 mV one sigma. The
+   offset was split by device with a transfer-function analysis from a gate
+   offset source at every device, weighted with the kit's mismatch
+   coefficients. The mirror M9/M10 dominated, then the folding sources and
+   the tails, because the degeneration resistor RD (160 um) held the pair's
+   transconductance low and so referred every current-source term up. RD
+   went to 25 um, the pair to 12 um by 1 um, the tails to 9 um by 6 um, the
+   folding sources to 18 um by 3 um and the mirror to 1 um by 2.5 um. The
+   levels bench with 16 fixed-seed samples gave an offset of 3.81 mV one
+   sigma at ss_cold and 4.14 mV at sf_cold, and at least 63.2 mV of
+   headroom (``signoff sim signoff/lunwl_selftrim_levels.toml levels
+   --samples 16``, schematic, final sizes). The sizes predict 3.2 mV at
+   sf_cold, and this seed set draws high on the mirror.
+
+Phase margin of the enlarged OTA
+   The first enlarged OTA had 51.7 degrees at tt (48.9 at its worst
+   corner). The long mirror (5 um) put the o1 pole near 22 MHz, under the
+   35 MHz crossover, and the wide folding sources and pair drains cost 5 to
+   8 degrees more. A shorter mirror, the lower RD, and CC and RZ scaled to
+   keep the zero on the vwl pole gave 61.2 to 66.8 degrees on the schematic.
+   Lowering the crossover instead was tried and lost start-up time: the
+   recovery from the power-up overshoot is a Miller slew driven by about
+   66 mV of error at 1.08 V, whose time goes as one over the crossover, and
+   start-up at fs_hot reached 627 ns.
+
+Matched halves and the model's finger width
+   Every matched device is drawn as two halves (ABBA, dummies at both
+   ends), and the schematic writes the same halves. The first extracted
+   layout was 15 % low in bandwidth and started in 502 ns at fs_hot,
+   although LVS matched, because the kit's model gives a 4.5 um finger 18 %
+   less current per um than a 9 um one. With the halves in the schematic
+   and the bias devices built from the tails' own unit the figures agree.
+   The first layout also lost 11 to 19 degrees to coupling, with every
+   riser in one channel and f1 against f2 over 100 um (32 fF). The risers
+   now sit beside their matched groups with supply tracks between the
+   halves of each pair, and the regulator alone keeps at least 56.2 degrees
+   extracted (sf_cold, code 15, ``signoff run signoff/wl_regulator.toml``).
+
+Droop at each access
+   Every access charges two word lines from vwl, the selected row and the
+   replica row, and the replica row's wire (23 fF) is larger than a data
+   row's. With both in the regulator benches the droop is 30 to 35 mV at
+   every corner (step bench, schematic: 32.2 at tt, 30.1 at ss_cold, 34.7 at
+   ff_hot, 32.4 at sf_cold, 34.7 at fs_hot), about 1.3 to 1.5 code steps of
+   23 to 24 mV, against the 12 mV of the plan's budget. The droop lowers the
+   level of the search's probes and of every later write alike, so the search
+   cancels it, and the minimum writing level as the trim bench measures it,
+   with the real regulator and its droop, lies inside the window at sf_cold
+   and fs_hot. The decoupling was therefore kept at 2 pF. The droop does
+   narrow the margin of a read at the chosen level, which the access and
+   rsnm rows cover.
+
+Settling after the search's large steps
+   lunwl_ctrl waited 4 cycles after every step of four codes or more, while
+   an upward step of four codes took 55 to 70 ns to come within 2 mV. The
+   search makes one such upward step (7 to 11), which takes at most 39.9 ns
+   (ss_cold, schematic), and lunwl_ctrl now waits 7 cycles (70 ns) after it,
+   checked by the upward_settle row at every corner. The steps 3 to 7 and 11
+   to 15, which the search never makes, take up to 53.5 and 86.2 ns at
+   fs_hot, where the pass device is in triode with about 70 mV across it.
+   After the downward step from 15 to 7 the level at the first probe's
+   write, 4 cycles later, is 14.4 mV under its final value at fs_hot
+   (error8_at_wait_mv), so a probe can only fail early and raise the chosen
+   code, never pass falsely.
+
 Bit cell and code range
 -----------------------
 
@@ -217,6 +285,86 @@ Slow flip near the minimum writing level
    fact landed by the next access. The search judges a write by reading it
    back in a later cycle, as the benches now do.
 
+Records outside CI
+------------------
+
+Write yield under mismatch
+   ``make write-yield SAMPLES=8 JOBS=6`` ran the pattern bench with
+   fixed-seed mismatch at sf_cold and fs_hot (records/write_yield.toml), each
+   sample through the whole search with its own mismatch, then the
+   checkerboard and its inverse into all 16 rows at the chosen level, every
+   row read back (2026-12-23, started 06:49 UTC, schematic). One sample of
+   the whole macro costs about 30 CPU-minutes, so the run was stopped after
+   the eight samples of sf_cold and the first four of fs_hot, 12 of the 32
+   that the record asks for. The regulator was that of 06:32 UTC, before its
+   matched devices were split into halves for the layout, which moved the
+   folding sources from 24 to 18 um and the bias mirrors by 12 %, so the
+   offset of these samples is that of the earlier sizing (4.4 mV one sigma at
+   sf_cold in the levels bench). The monitor row's minimum writing level lies
+   between the nominal levels of the lowest writing code c and c - 1, as the
+   search found it (c is the chosen code less two, since no sample clipped).
+   The level is vwl when ready rose, the droop its fall at the accesses
+   after.
+
+   ========= ====== ====== ======= ========= ============== ========== =========
+   Corner    Sample Code   Flags   Bits off  Monitor W (mV) Level (mV) Droop (mV)
+   ========= ====== ====== ======= ========= ============== ========== =========
+   sf_cold   1      13     none    0         872 to 896     937.0      37.2     
+   sf_cold   2      13     none    0         872 to 896     940.0      37.2     
+   sf_cold   3      12     none    0         849 to 872     915.6      35.9     
+   sf_cold   4      13     none    0         872 to 896     939.5      37.6     
+   sf_cold   5      13     none    0         872 to 896     940.4      36.8     
+   sf_cold   6      13     none    0         872 to 896     940.1      37.0     
+   sf_cold   7      13     none    0         872 to 896     941.2      37.1     
+   sf_cold   8      13     none    0         872 to 896     941.8      37.0     
+   fs_hot    1      6      none    0         721 to 745     776.4      17.8     
+   fs_hot    2      6      none    0         721 to 745     777.5      18.1     
+   fs_hot    3      5      none    0         697 to 721     756.4      19.7     
+   fs_hot    4      5      none    0         697 to 721     755.7      18.6     
+   ========= ====== ====== ======= ========= ============== ========== =========
+
+   Every sample wrote and read all 512 bits at the level that the search
+   chose from the monitor row, with no flag, so the array's worst cell wrote
+   in each of the 12 dies at a level two steps above the monitor row's
+   bracket. At sf_cold the search chose code 12 or 13 and so kept two codes
+   in hand below code 15. The samples measure only that the array's worst
+   cell lies under the chosen level; the bench does not bisect each cell.
+
+Crossings of the ranges
+   ``make crossings JOBS=4`` ran the regulator and DAC benches (loop, step,
+   startup and levels) and one monitor-row write trial at code 15 at the
+   six crossings of records/crossings.toml, which the five corners leave out
+   (2026-12-23, started 08:05 UTC, schematic, final sizes). ss_cold_hv is ss
+   at -40 C and 1.32 V, ff_hot_lv ff at 85 C and 1.08 V, ss_cold_lv_bcs and
+   ff_hot_hv_wcs the same with bcs and wcs passives, and tt_wcs and tt_bcs
+   tt with wcs and bcs passives.
+
+   ============== ======== ======== ========= ======== ======== ======= =========
+   Crossing       PM (deg) Step     Start-up  Offset   Headroom Largest Write at
+                           (ns)     (ns)      (mV)     (mV)     step    code 15
+                                                                (mV)
+   ============== ======== ======== ========= ======== ======== ======= =========
+   ss_cold_hv     62.2     7.04     175.4     0.90     309.1    24.01   yes
+   ff_hot_lv      62.1     13.47    573.5     2.73     67.3     24.02   yes (a)
+   ss_cold_lv_bcs 61.3     8.20     127.5     0.23     69.8     24.01   yes
+   ff_hot_hv_wcs  68.4     12.27    325.6     4.23     325.8    23.52   yes (a)
+   tt_wcs         68.1     10.84    269.0     1.60     198.4    23.77   yes
+   tt_bcs         62.6     8.77     191.2     1.54     198.5    23.77   yes
+   ============== ======== ======== ========= ======== ======== ======= =========
+
+   (a) The trial wrote at 1071.5 mV (ff_hot_lv) and 1277 mV (ff_hot_hv_wcs),
+   because it writes 300 ns after its supply ramp and the start-up overshoot
+   (63 and 323 mV) had not decayed there, so it did not test the code 15
+   level at those two crossings.
+
+   Start-up at ff_hot_lv took 573.5 ns against the 500 ns of the startup
+   row. At 1.08 V and 85 C the recovery from the overshoot is slowest. It is
+   not mended yet and stands in signoff/pending, with the write trial's
+   timing at the two fast hot crossings. Every other figure meets the row
+   that the five corners hold it to. The same run on the regulator before
+   its layout split gave start-up at ff_hot_lv of 567.4 ns and the same
+   picture elsewhere.
+
 Row driver
 ----------
 
@@ -257,6 +405,40 @@ Simulation rate
    sign-off took 49 minutes on 8 cores (run of 2026-12-22 started 22:47
    UTC).
 
+CPU time of each bench
+   The clean-clone sign-off of 2026-12-23 (started 07:35 UTC, commit
+   be5c6d5, the three drawn blocks extracted) gave the minutes below, each
+   the time from the first to the last file of a one-thread run, summed over
+   the bench's runs (``python3 benches/record.py --minutes
+   build/signoff/lunwl_selftrim``). For its first 35 minutes the machine
+   also ran six write-yield samples beside the sign-off, so the pattern,
+   trim and rsnm runs of that time stand above their CPU time, by up to
+   about 1.7 times.
+
+   ========= ===== =========
+   Bench     Runs  Minutes
+   ========= ===== =========
+   pattern   5     228.0
+   rsnm      16    125.2
+   trim      5     108.9
+   step      5     13.9
+   startup   5     6.1
+   standby   1     3.9
+   loop      5     0.4
+   total     42    486.3
+   ========= ===== =========
+
+   The spec check took 63 minutes of that run, and the planted dead address
+   reruns the pattern bench at tt once more. The trim search now runs on
+   the monitor slice and its bisection costs four write trials, which took
+   the trim bench from 101 to about 55 CPU-minutes on an unloaded machine
+   (11 minutes at sf_cold, ``signoff sim trim --corner sf_cold``). The
+   pattern bench grew with the heavier word and bit lines of the new cell
+   outline, from about 25 to about 30 minutes a corner. Under the same load
+   the whole ``make check`` no longer fits in 60 minutes on 8 cores. The
+   levels bench (16 samples at two corners) and the three drawn blocks'
+   own configurations add about 3 CPU-minutes.
+
 Operating point of the trim write trials
    Each write trial of the trim bench starts the whole macro with its
    supplies up, and its operating point needed several minutes of gmin
@@ -282,6 +464,17 @@ Too small a time step in the pattern bench
    In the sign-off run of 2026-12-22 started 22:47 UTC (clean clone, 49
    minutes) the pattern bench wrote and read all 512 bits at every corner
    and all 16 rsnm searches finished.
+
+Too small a time step in the trim search at tt
+   In the clean-clone sign-off of 2026-12-23 (started 07:35 UTC), the first
+   with the three blocks extracted, the trim bench's search at tt stopped at
+   671.4 ns with "timestep too small", shortly after rst_n rose, and
+   ``signoff sim trim --corner tt`` stopped at the same time again. The same
+   deck with reltol 1e-4 ran through. The searches of the trim and rsnm
+   benches are now run once more with reltol 1e-4 when the first run stops
+   that way, so a run that passes keeps its figures and its CPU time, and a
+   second failure still fails the bench (unit tests of the retry in
+   tests/test_benches.py).
 
 Butterfly grid past its end
    In the sign-off run of 2026-12-22 (clean clone, started 21:26 UTC, cut

@@ -202,3 +202,41 @@ class MonitorSlice(unittest.TestCase):
     def test_array_row_without_wire_fails(self):
         with self.assertRaises(spicerun.SpiceError):
             monitor.monitor_slice(self.cell, self.array.replace("xcwa wl vss cparasitic c=7f", ""))
+
+
+class SearchRetry(unittest.TestCase):
+    def runs(self, failures):
+        decks = []
+
+        def run(name, text, folder=None):
+            decks.append((name, text))
+            if failures:
+                raise spicerun.SpiceError(failures.pop(0))
+            return "code = 5\n"
+        for name, stand_in in (("run", run), ("deck", lambda title, body, edit=None: body)):
+            self.addCleanup(setattr, spicerun, name, getattr(spicerun, name))
+            setattr(spicerun, name, stand_in)
+        return decks
+
+    def test_no_retry_when_the_search_runs(self):
+        decks = self.runs([])
+        self.assertEqual(trim.run_search("trim search", 1.2, None), "code = 5\n")
+        self.assertEqual([name for name, _ in decks], ["search"])
+        self.assertNotIn("reltol", decks[0][1])
+
+    def test_time_step_failure_runs_again_with_reltol(self):
+        decks = self.runs(["search: doAnalyses: TRAN:  Timestep too small; time = 6.7e-07"])
+        self.assertEqual(trim.run_search("trim search", 1.2, None), "code = 5\n")
+        self.assertEqual([name for name, _ in decks], ["search", "search_tight"])
+        self.assertIn("option method=gear reltol=0.0001", decks[1][1])
+
+    def test_other_failures_are_not_retried(self):
+        decks = self.runs(["search: singular matrix"])
+        with self.assertRaises(spicerun.SpiceError):
+            trim.run_search("trim search", 1.2, None)
+        self.assertEqual(len(decks), 1)
+
+    def test_second_time_step_failure_raises(self):
+        self.runs(["search: Timestep too small", "search_tight: Timestep too small"])
+        with self.assertRaises(spicerun.SpiceError):
+            trim.run_search("trim search", 1.2, None)

@@ -25,41 +25,47 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 
 ## Results
 
-Every figure below comes from the schematic netlists with estimated wire
-loads, in run A: `.ci/run` (which runs `make check`) on a clean clone,
-started 2026-12-22 22:47 UTC, 49 minutes on 8 cores, last line
-`SIGNOFF OPEN`, open only on the rows of `signoff/pending`. That clone had
-no locked limits beside it, so the lock comparison was not made. Run A was
-repeated on a later clean clone with only document changes, with the locked
-limits beside it, started 23:43 UTC (50 minutes): the lock comparison
-passed and every figure came out the same. The benches that
-run the search co-simulate lunwl_ctrl. Nothing is drawn yet, so no figure
-comes from an extracted layout, and the timed model of the macro is not built
-yet.
+Every figure below comes from the clean-clone run of `.ci/run` (which runs
+`make check`) on commit be5c6d5, started 2026-12-23 07:35 UTC with the locked
+limits beside it, except the trim rows at tt (see below). wl_regulator, wl_dac
+and row_driver ran on their extracted layouts (capacitance only), every
+other cell on its schematic with the wire loads of `spice/array.spice` and
+`spice/macro.spice`. The benches that run the search co-simulate lunwl_ctrl.
+In that run the trim bench's search at tt stopped with "timestep too small"
+at 671 ns, so the spec check ended in error at that one run. The search is
+now run once more with reltol 1e-4 when that happens, and the trim rows at
+tt come from `signoff sim signoff/lunwl_selftrim.toml trim --corner tt` with
+that change (2026-12-23 08:39 UTC, same netlists).
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | function_tt, pattern | 512 bits | 512 bits at every corner | all |
-| access | at most 4.0 ns | 2.16 ns | ss_cold |
-| search | at most 64 cycles | 48 cycles | all |
-| supply_current | at most 500 uA | 382.8 uA | tt |
-| level_margin | 40 to 120 mV | 46.2 mV (greatest 64.9) | sf_cold |
-| step_size | at most 25 mV | 23.99 mV | ss_cold |
-| span_low | at least 0 mV | 106.9 mV | fs_hot |
-| span_high | at least 0 mV | 69.7 mV | sf_cold |
-| headroom | at least 50 mV | 77.6 mV | fs_hot |
-| rsnm | at least 90 mV, mean less 3 sigma | 191.6 mV (mean 219.3, sigma 9.3, smallest sample 195.4) over 16 samples | fs_hot |
-| loop_pm | at least 55 degrees | 63.2 degrees | sf_cold |
-| step_settle | at most 20 ns | 6.36 ns | fs_hot |
-| startup | at most 500 ns | 220.8 ns | fs_hot |
-| leakage (stretch) | at most 200 pA | 5633 pA (missed) | ff_hot |
+| access | at most 4.0 ns | 2.27 ns | ss_cold |
+| search | at most 64 cycles | 51 cycles | ss_cold, sf_cold |
+| supply_current | at most 500 uA | 404.0 uA | tt |
+| level_margin | 40 to 120 mV | LEVEL_MARGIN | LEVEL_WHERE |
+| step_size | at most 25 mV | 24.01 mV | ss_cold |
+| span_low | at least 0 mV | 29.5 mV | fs_hot |
+| span_high | at least 0 mV | 128.2 mV | sf_cold |
+| headroom | at least 50 mV | 67.9 mV | fs_hot |
+| rsnm | at least 90 mV, mean less 3 sigma | 195.7 mV over 16 samples (smallest sample 207.8) | fs_hot |
+| loop_pm | at least 55 degrees | 57.5 degrees | sf_cold |
+| step_settle | at most 20 ns | 15.2 ns | fs_hot |
+| startup | at most 500 ns | 462.7 ns | fs_hot |
+| upward_settle (own row) | at most 70 ns | 44.5 ns | ss_cold |
+| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | OFFSET | OFFSET_WHERE |
+| levels_headroom (own row) | at least 50 mV, every sample | LEVHEAD | ss_cold |
+| leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot |
 | model_access, logic, flow rows | | not built | |
 
-The search chose code 10 at tt, 13 at ss_cold, 8 at ff_hot, 14 at sf_cold
-and 7 at fs_hot, with no flag raised. The pattern bench took 26 minutes at
-tt and 34 at ss_cold, one thread each. The supply current leaves out
-lunwl_ctrl, which Icarus simulates without current. Rows not met and parts
-not built stand in `signoff/pending`.
+The search chose code 8 at tt, 10 at ss_cold, 6 at ff_hot, 12 at sf_cold and
+4 at fs_hot in the pattern bench, with no flag raised. The minimum writing
+level as the trim bench measures it is 0.863 V at sf_cold and 0.682 V at
+fs_hot. The supply current leaves out lunwl_ctrl, which Icarus simulates
+without current. The drawn blocks' own rows (regulator phase margin alone,
+the DAC's largest step, the word-line rise) and the planted faults are in
+the design notes. Rows not met and parts not built stand in
+`signoff/pending`.
 
 ## Set-up and use
 
@@ -79,8 +85,8 @@ Two commands do all set-up on a fresh machine:
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what CI runs) |
 
 `signoff sim signoff/lunwl_selftrim.toml BENCH --corner CORNER` runs one bench
-at one corner while working. A whole `make check` runs about 45 benches on
-8 cores in about 50 minutes (run A).
+at one corner while working. A whole `make check` runs about 50 benches and two planted faults on
+8 cores (see the design notes for its time).
 
 ## Layout of the repository
 
