@@ -138,8 +138,8 @@ Results
      - tt
    * - chosen level above the minimum writing level
      - 40 to 120 mV
-     - LEVEL_MARGIN
-     - LEVEL_WHERE
+     - 57.6 mV (greatest 76.4 mV)
+     - sf_cold
    * - read SNM at the chosen level, mean less 3 sigma
      - 90 mV
      - 195.7 mV over 16 samples
@@ -158,8 +158,8 @@ Results
      - fs_hot
    * - regulator input offset, one sigma
      - 5 mV
-     - OFFSET
-     - OFFSET_WHERE
+     - 2.86 mV
+     - sf_cold
    * - standby leakage a bit
      - 200 pA (stretch)
      - 6087 pA, missed
@@ -177,15 +177,17 @@ the 500 ns.
 
 .. figure:: img/search_tt.png
 
-   vwl during the search at tt. The code steps from 15 to 7, 11, 9 and 8,
-   the word line of the monitor row droops vwl on every access, and ready
-   rises 48 cycles after rst_n with code 10. From the pattern bench of the
-   sign-off run of 2026-12-22 (run A), drawn by ``make plots`` (doc/plots.py).
+   vwl during the search at tt. The code steps from 15 to 7, 3, 5 and 6, the
+   word lines of the monitor row and the replica row droop vwl on every
+   access, and ready rises 48 cycles after rst_n with code 8. From the
+   pattern bench of the clean-clone sign-off of 2026-12-23 started 07:35 UTC,
+   drawn by ``make plots`` (doc/plots.py).
 
 .. figure:: img/butterfly_fs_hot.png
 
    Read butterfly of a bit cell at the level chosen by the search, fs_hot,
-   first mismatch sample of the rsnm bench in the same run.
+   first mismatch sample of the rsnm bench in the same run (read SNM
+   217.1 mV at code 6).
 
 Drawn blocks
 ------------

@@ -148,7 +148,11 @@ Input offset under mismatch
    sigma at ss_cold and 4.14 mV at sf_cold, and at least 63.2 mV of
    headroom (``signoff sim signoff/lunwl_selftrim_levels.toml levels
    --samples 16``, schematic, final sizes). The sizes predict 3.2 mV at
-   sf_cold, and this seed set draws high on the mirror.
+   sf_cold, and this seed set draws high on the mirror. With the regulator
+   and the DAC extracted, as the levels configuration runs them, the same
+   bench gave 2.72 mV at ss_cold and 2.86 mV at sf_cold, and at least
+   67.9 mV of headroom (2026-12-23 08:55 UTC); the extracted netlists order
+   their devices differently, so the samples draw differently.
 
 Phase margin of the enlarged OTA
    The first enlarged OTA had 51.7 degrees at tt (48.9 at its worst
@@ -285,6 +289,27 @@ Slow flip near the minimum writing level
    fact landed by the next access. The search judges a write by reading it
    back in a later cycle, as the benches now do.
 
+Level DAC
+---------
+
+Solver tolerance in the step figure
+   The DAC's largest step over the 16 codes (dac_steps bench, extracted)
+   first came out with a smallest step of 22.99 mV at sf_cold. Newton had
+   stopped with vdac up to 0.57 mV from its tap under the default reltol of
+   1e-3. With reltol 1e-6 in the bench the error is at most 0.009 mV, and the
+   largest step is 24.03 mV at ss_cold against at most 25 mV
+   (``signoff run signoff/wl_dac.toml``).
+
+Metal areas of the drawn string
+   The kit's DRC deck found 16 metal 1 landings of the transmission gates
+   and 84 metal 2 heads of the resistor contacts under their minimum areas
+   (M1.d, M2.d). Both were enlarged in the script. The first string was a
+   serpentine whose upper taps reached the gates through metal 3 over the
+   units. It was redrawn as 42 units in one row, all carrying current the
+   same way, each joined to the next by metal 2 beside it, so every tap
+   leaves on the side of the gates and no metal crosses a working unit
+   (2100 um2, up from 1658).
+
 Records outside CI
 ------------------
 
@@ -384,6 +409,18 @@ Word-line rise at low levels
    exactly the metal 1 space, so the active top must stay 0.53 um under the
    cell edge.
 
+Planted faults
+--------------
+
+Two faults of this project are planted in a copy by ``signoff run``.
+tests/faults/dead_address.patch takes the predecoder's a1 input from a0 in
+spice/macro.spice, so rows whose a1 differs from a0 are never selected, and it
+must fail function_tt (the pattern bench at tt). tests/faults/wl_driver_open.patch
+leaves out the via between the word-line driver's NMOS drain and the word line
+in layout/row_driver.tcl, and it must fail LVS of the row driver.
+``signoff extract signoff/row_driver.toml row_driver`` on the patched layout
+reported an unmatched net with one NMOS drain.
+
 Benches and run time
 --------------------
 
@@ -434,10 +471,11 @@ CPU time of each bench
    the trim bench from 101 to about 55 CPU-minutes on an unloaded machine
    (11 minutes at sf_cold, ``signoff sim trim --corner sf_cold``). The
    pattern bench grew with the heavier word and bit lines of the new cell
-   outline, from about 25 to about 30 minutes a corner. Under the same load
-   the whole ``make check`` no longer fits in 60 minutes on 8 cores. The
-   levels bench (16 samples at two corners) and the three drawn blocks'
-   own configurations add about 3 CPU-minutes.
+   outline, from about 25 to about 30 minutes a corner. The planted dead
+   address took 26 minutes more (one pattern run at tt), and the whole
+   ``.ci/run`` took 90.5 minutes and 393 CPU-minutes, against the aim of 60,
+   so this stands in signoff/pending. The levels bench (16 samples at two corners)
+   and the three drawn blocks' own configurations add about 3 CPU-minutes.
 
 Operating point of the trim write trials
    Each write trial of the trim bench starts the whole macro with its

@@ -186,16 +186,20 @@ their runs, which are described in the design notes.
        and two clipped at code 15 with margins of 16 and 33 mV.
      - high
      - W lowered by a wider access device (0.42 um), the regulator's offset
-       cut to under 5 mV one sigma (V7), no limit eased. The trim bench gives
-       W of 0.861 V at sf_cold with code 12 and span_high 130 mV.
+       cut to under 5 mV one sigma (V7), no limit eased. In the clean-clone
+       sign-off of 2026-12-23 the trim bench gives W of 0.863 V at sf_cold,
+       code 12 and span_high 128.2 mV. The write-yield run chose code 12
+       or 13 at sf_cold in every one of its samples, with no flag.
      - ``make write-yield``: every sample's code, flags and failing bits
    * - V3
      - vwl droops 18 to 33 mV at each access, more than a code step at
        sf_cold, because every access charges the selected and the replica
        word lines from vwl.
      - medium
-     - The regulator benches now switch both word lines. The droop is
-       budgeted per corner against the step size in the design notes. It
+     - The regulator benches now switch both word lines, and the droop is
+       29.6 to 35.1 mV in the step bench and 17.8 to 31.9 mV in the pattern
+       bench. It is budgeted per corner against the step size in the design
+       notes. It
        lowers the level of the search's probes and of every later write
        alike, so it stays inside W as the trim bench measures it and is not
        reduced further.
@@ -207,7 +211,7 @@ their runs, which are described in the design notes.
      - lunwl_ctrl waits 7 cycles (70 ns) after an upward step of four codes
        or more. The search makes only one such step (7 to 11), which the
        step bench measures to 2 mV as settle_up4_2mv_ns, against a row of
-       at most 70 ns.
+       at most 70 ns. Worst 44.5 ns at ss_cold, extracted.
      - step bench at every corner (upward_settle row), logic testbench
    * - V5
      - The whole sign-off took 46 to 50 minutes and 358 CPU-minutes on 8
@@ -216,7 +220,9 @@ their runs, which are described in the design notes.
      - The trim search runs on the monitor slice, as the rsnm search does,
        and the bisection costs four write trials where it used to cost six.
        The CPU minutes of every bench are tabled in the design notes from one
-       whole run.
+       whole run. Not closed: the heavier loads of the new cell outline made
+       the pattern bench slower, and the whole run still takes over an hour
+       on 8 cores.
      - CI wall time and the per-bench CPU table
    * - V6
      - A planted dead address line on the pattern bench could aim at a row
@@ -241,7 +247,8 @@ their runs, which are described in the design notes.
        while it measured 0.913 V, and a +44 mV mismatch sample clipped.
      - high
      - Access device 0.3 to 0.42 um at 0.18 um. The trim bench gives W of
-       0.861 V at sf_cold and 0.684 V at fs_hot, inside both bounds.
+       0.863 V at sf_cold and 0.682 V at fs_hot, inside both bounds
+       (clean-clone sign-off of 2026-12-23, blocks extracted).
      - trim bench at every corner (span_high, level_margin), write-yield
        run at sf_cold and fs_hot
    * - P2
@@ -250,7 +257,8 @@ their runs, which are described in the design notes.
        the window does not hold W with it.
      - high
      - The pairs that refer mismatch to the input were sized from a
-       mismatch run, for an offset of 3.3 to 3.6 mV one sigma at ss_cold
-       and sf_cold. The loop, step and DAC benches were run again.
+       mismatch run, for an offset of 3.8 and 4.1 mV one sigma at ss_cold
+       and sf_cold on the schematic, 2.7 and 2.9 mV extracted. The loop,
+       step and DAC benches were run again.
      - levels bench with 16 samples, loop and step rows
 

@@ -38,7 +38,7 @@ def search(run):
     bottom.legend(loc="center right", fontsize=8)
     bottom.grid(alpha=0.3)
     top.set_xlim(550, 1250)
-    top.set_title("Search at tt, schematic", fontsize=10)
+    top.set_title("Search at tt, regulator, DAC and row drivers extracted", fontsize=10)
     figure.tight_layout()
     figure.savefig(os.path.join(OUT, "search_tt.png"), dpi=90)
 

@@ -32,7 +32,9 @@ and row_driver ran on their extracted layouts (capacitance only), every
 other cell on its schematic with the wire loads of `spice/array.spice` and
 `spice/macro.spice`. The benches that run the search co-simulate lunwl_ctrl.
 In that run the trim bench's search at tt stopped with "timestep too small"
-at 671 ns, so the spec check ended in error at that one run. The search is
+at 671 ns, so the spec check ended in error at that one run and the
+models configuration in SIGNOFF FAIL (every other configuration in SIGNOFF
+PASS). The search is
 now run once more with reltol 1e-4 when that happens, and the trim rows at
 tt come from `signoff sim signoff/lunwl_selftrim.toml trim --corner tt` with
 that change (2026-12-23 08:39 UTC, same netlists).
@@ -43,7 +45,7 @@ that change (2026-12-23 08:39 UTC, same netlists).
 | access | at most 4.0 ns | 2.27 ns | ss_cold |
 | search | at most 64 cycles | 51 cycles | ss_cold, sf_cold |
 | supply_current | at most 500 uA | 404.0 uA | tt |
-| level_margin | 40 to 120 mV | LEVEL_MARGIN | LEVEL_WHERE |
+| level_margin | 40 to 120 mV | 57.6 mV (greatest 76.4) | sf_cold |
 | step_size | at most 25 mV | 24.01 mV | ss_cold |
 | span_low | at least 0 mV | 29.5 mV | fs_hot |
 | span_high | at least 0 mV | 128.2 mV | sf_cold |
@@ -53,18 +55,31 @@ that change (2026-12-23 08:39 UTC, same netlists).
 | step_settle | at most 20 ns | 15.2 ns | fs_hot |
 | startup | at most 500 ns | 462.7 ns | fs_hot |
 | upward_settle (own row) | at most 70 ns | 44.5 ns | ss_cold |
-| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | OFFSET | OFFSET_WHERE |
-| levels_headroom (own row) | at least 50 mV, every sample | LEVHEAD | ss_cold |
+| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 2.86 mV | sf_cold |
+| levels_headroom (own row) | at least 50 mV, every sample | 67.9 mV | ss_cold |
 | leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot |
 | model_access, logic, flow rows | | not built | |
+
+The three drawn blocks passed DRC (the kit's KLayout deck), LVS and
+extraction in the same run, each with its own row on the block alone,
+extracted:
+
+| Block | Row | Limit | Worst figure | Where |
+|---|---|---|---|---|
+| wl_regulator | regulator_pm, fixed load | at least 55 degrees | 56.2 degrees | sf_cold |
+| wl_dac | dac_step, largest step of the 16 codes | at most 25 mV | 24.03 mV | ss_cold |
+| row_driver | wl_rise, to 90 % of the code 7 level | at most 0.5 ns | 0.386 ns | ss_cold |
+
+The two planted faults of this project (a dead address line, and the word-line
+driver's drain left off the word line in the row driver's layout) were both
+caught. The whole run took 90.5 minutes and 393 CPU-minutes on 8 cores, which
+were shared with other runs for its first 35 minutes.
 
 The search chose code 8 at tt, 10 at ss_cold, 6 at ff_hot, 12 at sf_cold and
 4 at fs_hot in the pattern bench, with no flag raised. The minimum writing
 level as the trim bench measures it is 0.863 V at sf_cold and 0.682 V at
 fs_hot. The supply current leaves out lunwl_ctrl, which Icarus simulates
-without current. The drawn blocks' own rows (regulator phase margin alone,
-the DAC's largest step, the word-line rise) and the planted faults are in
-the design notes. Rows not met and parts not built stand in
+without current. Rows not met and parts not built stand in
 `signoff/pending`.
 
 ## Set-up and use
