@@ -154,6 +154,13 @@ Input offset under mismatch
    67.9 mV of headroom (2026-12-23 08:55 UTC); the extracted netlists order
    their devices differently, so the samples draw differently.
 
+Mismatch rows at one corner only
+   In the clean-clone sign-off of 2026-12-23 the levels rows ran their 16
+   samples at ss_cold alone, because a row with samples runs at one corner
+   unless it names its corners. Both rows now name ss_cold and sf_cold, and
+   ``signoff run signoff/lunwl_selftrim_levels.toml`` ran 32 samples and
+   passed (2.86 mV at sf_cold, 67.9 mV of headroom at ss_cold).
+
 Phase margin of the enlarged OTA
    The first enlarged OTA had 51.7 degrees at tt (48.9 at its worst
    corner). The long mirror (5 um) put the o1 pole near 22 MHz, under the
@@ -171,7 +178,8 @@ Matched halves and the model's finger width
    layout was 15 % low in bandwidth and started in 502 ns at fs_hot,
    although LVS matched, because the kit's model gives a 4.5 um finger 18 %
    less current per um than a 9 um one. With the halves in the schematic
-   and the bias devices built from the tails' own unit the figures agree.
+   and the bias devices built from the tails' own unit, start-up at fs_hot
+   came to 457 ns on the schematic and 463 ns extracted.
    The first layout also lost 11 to 19 degrees to coupling, with every
    riser in one channel and f1 against f2 over 100 um (32 fF). The risers
    now sit beside their matched groups with supply tracks between the
@@ -467,9 +475,10 @@ CPU time of each bench
 
    The spec check took 63 minutes of that run, and the planted dead address
    reruns the pattern bench at tt once more. The trim search now runs on
-   the monitor slice and its bisection costs four write trials, which took
-   the trim bench from 101 to about 55 CPU-minutes on an unloaded machine
-   (11 minutes at sf_cold, ``signoff sim trim --corner sf_cold``). The
+   the monitor slice and its bisection costs four write trials. One run at
+   sf_cold then took 11 minutes on a lightly loaded machine (``signoff sim
+   trim --corner sf_cold``), so about 55 minutes for the five corners against
+   101 before; this was not measured over a whole unloaded run. The
    pattern bench grew with the heavier word and bit lines of the new cell
    outline, from about 25 to about 30 minutes a corner. The planted dead
    address took 26 minutes more (one pattern run at tt), and the whole

@@ -55,10 +55,16 @@ that change (2026-12-23 08:39 UTC, same netlists).
 | step_settle | at most 20 ns | 15.2 ns | fs_hot |
 | startup | at most 500 ns | 462.7 ns | fs_hot |
 | upward_settle (own row) | at most 70 ns | 44.5 ns | ss_cold |
-| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 2.86 mV | sf_cold |
-| levels_headroom (own row) | at least 50 mV, every sample | 67.9 mV | ss_cold |
+| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 2.86 mV (b) | sf_cold |
+| levels_headroom (own row) | at least 50 mV, every sample | 67.9 mV (b) | ss_cold |
 | leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot |
 | model_access, logic, flow rows | | not built | |
+
+(b) In the clean-clone run the levels rows ran at ss_cold alone (2.72 mV, 67.9
+mV), because a row with samples runs at one corner unless it names its
+corners. The rows now name ss_cold and sf_cold, and these figures come from
+`signoff run signoff/lunwl_selftrim_levels.toml` after that change
+(2026-12-23 09:12 UTC, SIGNOFF PASS, regulator and DAC extracted).
 
 The three drawn blocks passed DRC (the kit's KLayout deck), LVS and
 extraction in the same run, each with its own row on the block alone,
