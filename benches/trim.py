@@ -25,8 +25,9 @@ xdut clk rst_n idle idle idle idle idle idle {' '.join('idle' for _ in BITS)} {q
 set num_threads=1
 set xtrtol=7
 option method=gear{f" reltol={reltol}" if reltol else ""}
+option klu
 save v(rst_n) v(ready) v(vwl) v(code0) v(code1) v(code2) v(code3) v(cal_fail) v(cal_clip) v(cal_floor)
-tran 0.5n {stop_ns}n
+tran 0.5n {stop_ns}n 0 2n
 meas tran t_release when v(rst_n)={half} rise=1
 meas tran t_ready when v(ready)={half} rise=1
 meas tran vwl_end find v(vwl) at={stop_ns - 5}n
@@ -71,11 +72,12 @@ def levels_body():
 
 # Each trial ramps its supplies from zero, so that its operating point is
 # trivial. Started with the supplies up, the whole macro needed minutes of gmin
-# stepping for every trial. The writes start 280 ns after the ramp, because
-# the startup bench settles within 221 ns of its own ramp at every corner;
-# vwl_settled records the level the trial really ran at.
+# stepping for every trial. The writes start 580 ns after the ramp: the startup
+# row allows 500 ns, and at fs_hot a trial near 0.68 V still sat 27 mV under its
+# level 300 ns after the ramp (design notes, write trials before the level
+# settled). vwl_settled records the level the trial really ran at.
 RAMP_NS = 20
-START_NS = 300
+START_NS = 600
 
 
 def write_body(trial):
@@ -121,8 +123,10 @@ def write_body(trial):
     q = " ".join(f"q{bit}" for bit in BITS)
     lines.append(f"xdut clk rst_n high we high high high high {data} {q} high high high high vref vwl vdd vdda 0 lunwl_macro")
     lines += [f"xl{bit} q{bit} 0 cparasitic c=5f" for bit in BITS]
+    # no 2 ns step limit here, as the search has: with it a trial at fs_hot stopped on too small a time step in the ramp
     lines += [".control", "set num_threads=1", f"save v(vwl) {' '.join(f'v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q)' for bit in BITS)}",
-              f"tran 0.5n {t + 80}n", f"meas tran vwl_settled find v(vwl) at={t + 19}n"]
+              "option klu", f"tran 0.5n {t + 80}n", f"meas tran vwl_settled find v(vwl) at={t + 19}n",
+              f"meas tran vwl_early find v(vwl) at={t - 41}n"]
     for cycle, moment in enumerate((39, 59, 79)):
         for bit in BITS:
             lines.append(f"meas tran c{cycle}b{bit} find v(xdut.xarray.xrow{MONITOR_ROW}.x{bit}.q) at={t + moment}n")
@@ -177,6 +181,13 @@ def search_window(levels, code, supply):
     return low, high
 
 
+def largest_drift(trials):
+    """Largest |settled - early| over (settled, early) vwl pairs of the write trials."""
+    if not trials:
+        raise ValueError("no write trial")
+    return max(abs(settled - early) for settled, early in trials)
+
+
 def largest_step(levels):
     if len(levels) < 2:
         raise ValueError("fewer than two levels")
@@ -220,11 +231,14 @@ def main():
         out.update(flags)
 
     count = [0]
+    pairs = []
 
     def trial(level):
         count[0] += 1
         found = spicerun.values(spicerun.run(f"write{count[0]}", spicerun.deck("trim write", write_body(level), edit=edit)))
-        return writes(found, supply), spicerun.need(found, "vwl_settled")[0]
+        settled, early = spicerun.need(found, "vwl_settled", "vwl_early")
+        pairs.append((settled, early))
+        return writes(found, supply), settled
 
     # start next to the searched code and fall back to the whole range when the
     # threshold lies outside, so that a wrong search can't bias the bisection
@@ -235,6 +249,9 @@ def main():
     if lowest is None:
         lowest = minimum_writing_level(trial, 0.45, supply - 0.08, 0.004)
     out["write_trials"] = count[0]
+    if pairs:
+        # how far vwl still moved over the 60 ns before the first write, worst trial
+        out["trial_drift_mv"] = 1e3 * largest_drift(pairs)
     if lowest is not None:
         out["w_mv"] = 1e3 * lowest
         out["span_low_mv"] = 1e3 * (lowest - levels[0])

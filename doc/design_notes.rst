@@ -297,6 +297,39 @@ Slow flip near the minimum writing level
    fact landed by the next access. The search judges a write by reading it
    back in a later cycle, as the benches now do.
 
+Write trials before the level settled
+   Each trim write trial ramps its supplies in 20 ns and wrote 300 ns later.
+   The startup deck of fs_hot with the same 20 ns ramps and vref at 0.68 V,
+   the level of a trial near W there, gave vwl 655.5 mV at 319 ns, where the
+   trial takes its level, 675.9 mV at 339 ns and 682.5 mV at 379 ns, against
+   682.7 mV settled: the writes ran on the tail of the start-up undershoot,
+   and the level recorded for them was not the level they wrote at. With
+   vref at 1.0 V the same deck was still 58 mV high at 319 ns. At sf_cold
+   every level was within 1.1 mV at 319 ns. By 580 ns every case of that
+   deck (0.68, 0.87 and 1.0 V at fs_hot and sf_cold) was within 0.6 mV of
+   its settled level (runs of 2026-12-23 11:50 UTC, schematic blocks). The
+   writes now start 580 ns after the ramp, and the trim bench prints
+   trial_drift_mv, the largest move of vwl over the 60 ns before a trial's
+   first write. ``signoff sim signoff/lunwl_selftrim.toml trim`` then gave,
+   against the clean-clone sign-off of 2026-12-23 07:35 UTC:
+
+   ======== ============= ============= =========== ===========
+   Corner   W before (mV) W now (mV)    Margin now  Drift (mV)
+                                        (mV)
+   ======== ============= ============= =========== ===========
+   sf_cold  862.9         863.0         57.5        0.0012
+   fs_hot   681.6         685.3         62.8        0.0002
+   ff_hot   718.3         720.8         61.9        0.0007
+   ======== ============= ============= =========== ===========
+
+   (runs of 2026-12-23, blocks extracted: fs_hot and ff_hot started
+   12:23 UTC with the trials as they are now; sf_cold started 11:44 UTC,
+   when the trials still had the 2 ns step limit described next). The
+   search chose the same code at each corner. A first run of fs_hot with a 2 ns step limit in the trials
+   as well stopped on too small a time step at 8.56 ns, in the supply ramp;
+   the same trial ran through with the 0.5 ns limit and the KLU solver, so
+   the trials keep the 0.5 ns limit.
+
 Level DAC
 ---------
 
@@ -385,15 +418,29 @@ Crossings of the ranges
    tt_bcs         62.6     8.77     191.2     1.54     198.5    23.77   yes
    ============== ======== ======== ========= ======== ======== ======= =========
 
-   (a) The trial wrote at 1071.5 mV (ff_hot_lv) and 1277 mV (ff_hot_hv_wcs),
-   because it writes 300 ns after its supply ramp and the start-up overshoot
-   (63 and 323 mV) had not decayed there, so it did not test the code 15
-   level at those two crossings.
+   (a) In that run the trial wrote at 1071.5 mV (ff_hot_lv) and 1277 mV
+   (ff_hot_hv_wcs), because it wrote 300 ns after its supply ramp, before
+   the start-up overshoot (63 and 323 mV) had decayed, so it did not test
+   the code 15 level at those two crossings. With the writes 580 ns after
+   the ramp (write trials before the level settled, above), ``make
+   crossings JOBS=2`` (2026-12-23, started 12:41 UTC, schematic) gave the
+   same figures in every other column and wrote at every crossing, at
+   994.2 mV at ff_hot_hv_wcs, its settled level, and at 1026.0 mV at
+   ff_hot_lv, still 12.4 mV above the 1013.6 mV that its start-up settles
+   to, because the start-up there is the slow one below. The make target
+   ends in error on that start-up row.
 
    Start-up at ff_hot_lv took 573.5 ns against the 500 ns of the startup
-   row. At 1.08 V and 85 C the recovery from the overshoot is slowest. It is
-   not mended yet and stands in signoff/pending, with the write trial's
-   timing at the two fast hot crossings. Every other figure meets the row
+   row. The crossing's startup deck run again with the regulator's inner
+   nodes saved (2026-12-23 10:55 UTC) shows why: the pass gate rises from
+   0.19 V at the end of the ramp to its settled 0.72 V at about 0.9 mV/ns,
+   and vwl only falls once the gate is near its level, from 400 ns on. That
+   is Miller slewing: the first stage's output node stays near 0.29 V while
+   the few microamperes of the resistor-biased first stage, least at
+   1.08 V, charge the 2.3 pF of CC. The overshoot sink stays off, since the
+   pass device still conducts. A mend needs more first-stage current at low
+   supply or a smaller CC, and either moves the loop's phase margin at every
+   corner; it was not tried in this work and stands in signoff/pending. Every other figure meets the row
    that the five corners hold it to. The same run on the regulator before
    its layout split gave start-up at ff_hot_lv of 567.4 ns and the same
    picture elsewhere.
@@ -486,6 +533,29 @@ CPU time of each bench
    so this stands in signoff/pending. The levels bench (16 samples at two corners)
    and the three drawn blocks' own configurations add about 3 CPU-minutes.
 
+Solver and step limit
+   Of the 268 s that the first 800 ns of the pattern deck took at tt (a copy
+   of that run's deck, one thread, 2026-12-23 10:50 UTC), 225 s went on
+   loading the devices' equations and 27 s on factoring the matrix, over
+   3349 accepted time points. The default sparse solver factored in 27.0 s
+   and KLU (``option klu``) in 8.8 s, with the same time points and
+   iterations: 4 min 34 s against 4 min 4 s. A third of the points lay in
+   the supply ramp and the wait for rst_n, where nothing moves and only the
+   0.5 ns print step limited the step. With KLU and a 2 ns step limit
+   (``tran 0.5n 1890n 0 2n``) the same part took 3 min 21 s and 2354
+   points. reltol 2e-3 (3 min 52 s) was not taken, since it loosens every
+   figure, nor trapezoidal integration (3 min 57 s), which stopped at
+   fs_hot before. The whole pattern deck with KLU and the 2 ns limit took
+   20.0 minutes at tt and 20.6 at ss_cold, four runs side by side (the
+   ss_cold run took 62 minutes of wall time in the loaded sign-off run of
+   07:35 UTC). Every figure of the pattern bench came out the same to
+   0.06 %, save the level when ready rose, 0.43 mV lower at tt and 0.16 mV
+   at ss_cold, and the droop, 17.36 against 17.79 mV at tt and 15.37
+   against 15.53 mV at ss_cold, because the dips of vwl are sampled at the
+   larger steps. A 5 ns limit gave the same time as 2 ns. The pattern deck
+   and the trim and rsnm searches run this way; the trim search at fs_hot
+   then took 5.8 minutes against 12.1 in the loaded run.
+
 Operating point of the trim write trials
    Each write trial of the trim bench starts the whole macro with its
    supplies up, and its operating point needed several minutes of gmin
@@ -495,8 +565,9 @@ Operating point of the trim write trials
    operating point did not work, because the kit's MOS models have internal
    gate nodes that an initial condition cannot reach, so the pass device
    started fully on. Each trial now ramps its supplies from zero in 20 ns,
-   which makes the operating point trivial, and writes 300 ns later, when
-   the regulator has settled. A trial then takes about 2.5 minutes. The
+   which makes the operating point trivial, and writes 580 ns later, when
+   the regulator has settled (write trials before the level settled,
+   above). A trial then takes about a minute. The
    bisection covers the two codes around the search result, 10 mV either
    side, to 4 mV, in six trials, and falls back to the whole range when the
    threshold lies outside.

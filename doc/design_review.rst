@@ -248,7 +248,10 @@ their runs, which are described in the design notes.
      - high
      - Access device 0.3 to 0.42 um at 0.18 um. The trim bench gives W of
        0.863 V at sf_cold and 0.682 V at fs_hot, inside both bounds
-       (clean-clone sign-off of 2026-12-23, blocks extracted).
+       (clean-clone sign-off of 2026-12-23, blocks extracted). With its
+       write trials moved after the regulator has settled, the trim bench
+       gives 0.863 V and 0.685 V (design notes, write trials before the
+       level settled).
      - trim bench at every corner (span_high, level_margin), write-yield
        run at sf_cold and fs_hot
    * - P2

@@ -70,6 +70,16 @@ class Levels(unittest.TestCase):
         self.assertAlmostEqual(trim.largest_step(levels), 0.0278, delta=1e-6)
         self.assertAlmostEqual(trim.largest_step(list(reversed(levels))), 0.0278, delta=1e-6)
 
+    def test_largest_drift_either_order_and_sign(self):
+        trials = [(0.6827, 0.6555), (0.8723, 0.8771)]
+        self.assertAlmostEqual(trim.largest_drift(trials), 0.0272, delta=1e-9)
+        self.assertAlmostEqual(trim.largest_drift(list(reversed(trials))), 0.0272, delta=1e-9)
+        self.assertAlmostEqual(trim.largest_drift([(0.8723, 0.8771)]), 0.0048, delta=1e-9)
+
+    def test_largest_drift_without_trials_fails(self):
+        with self.assertRaises(ValueError):
+            trim.largest_drift([])
+
     def test_writes_checks_every_bit(self):
         found = {}
         for cycle, word in enumerate((0xAAAA, 0x5555, 0xAAAA)):
