@@ -138,7 +138,7 @@ Results
      - tt
    * - chosen level above the minimum writing level
      - 40 to 120 mV
-     - 57.6 mV (greatest 76.4 mV)
+     - 57.5 mV (greatest 76.0 mV)
      - sf_cold
    * - read SNM at the chosen level, mean less 3 sigma
      - 90 mV
@@ -166,10 +166,9 @@ Results
      - ff_hot
 
 The figures come from the clean-clone sign-off run of 2026-12-23 started
-07:35 UTC, with wl_regulator, wl_dac and row_driver extracted from their
-layouts and every other cell from its schematic, except the level margin at
-tt, which comes from a run of the trim bench alone after the search was
-given its retry (see the README). The chosen codes were 8 (tt), 10
+13:36 UTC (commit ecb648b), with wl_regulator, wl_dac and row_driver
+extracted from their layouts and every other cell from its schematic. The
+chosen codes were 8 (tt), 10
 (ss_cold), 6 (ff_hot), 12 (sf_cold) and 4 (fs_hot). The start-up of the
 regulator at ff, 85 C and 1.08 V, a crossing of the ranges that the five
 corners leave out, takes 573.5 ns on the schematic and is not yet within

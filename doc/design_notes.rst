@@ -355,46 +355,82 @@ Records outside CI
 ------------------
 
 Write yield under mismatch
-   ``make write-yield SAMPLES=8 JOBS=6`` ran the pattern bench with
-   fixed-seed mismatch at sf_cold and fs_hot (records/write_yield.toml), each
-   sample through the whole search with its own mismatch, then the
+   ``make write-yield SAMPLES=16 JOBS=6`` ran the pattern bench with
+   fixed-seed mismatch at sf_cold and fs_hot (records/write_yield.toml),
+   each sample through the whole search with its own mismatch, then the
    checkerboard and its inverse into all 16 rows at the chosen level, every
-   row read back (2026-12-23, started 06:49 UTC, schematic). One sample of
-   the whole macro costs about 30 CPU-minutes, so the run was stopped after
-   the eight samples of sf_cold and the first four of fs_hot, 12 of the 32
-   that the record asks for. The regulator was that of 06:32 UTC, before its
-   matched devices were split into halves for the layout, which moved the
-   folding sources from 24 to 18 um and the bias mirrors by 12 %, so the
-   offset of these samples is that of the earlier sizing (4.4 mV one sigma at
-   sf_cold in the levels bench). The monitor row's minimum writing level lies
-   between the nominal levels of the lowest writing code c and c - 1, as the
-   search found it (c is the chosen code less two, since no sample clipped).
-   The level is vwl when ready rose, the droop its fall at the accesses
-   after.
+   row read back (2026-12-23, started 11:44 UTC, commit ecb648b's pattern
+   deck, schematic regulator, DAC and row driver, about 21 minutes a
+   sample with six side by side). The monitor row's minimum writing level
+   lies between the levels of the lowest writing code c and c - 1, as the
+   search found it (c is the chosen code less two, since no sample
+   clipped); the levels in the table are the nominal ones of the trim bench
+   at that corner (run of 11:44 and 12:23 UTC, extracted), while each
+   sample's own ladder moves with its regulator offset. The level is vwl
+   when ready rose, the droop its fall at the accesses after.
 
    ========= ====== ====== ======= ========= ============== ========== =========
    Corner    Sample Code   Flags   Bits off  Monitor W (mV) Level (mV) Droop (mV)
    ========= ====== ====== ======= ========= ============== ========== =========
-   sf_cold   1      13     none    0         872 to 896     937.0      37.2     
-   sf_cold   2      13     none    0         872 to 896     940.0      37.2     
-   sf_cold   3      12     none    0         849 to 872     915.6      35.9     
-   sf_cold   4      13     none    0         872 to 896     939.5      37.6     
-   sf_cold   5      13     none    0         872 to 896     940.4      36.8     
-   sf_cold   6      13     none    0         872 to 896     940.1      37.0     
-   sf_cold   7      13     none    0         872 to 896     941.2      37.1     
-   sf_cold   8      13     none    0         872 to 896     941.8      37.0     
-   fs_hot    1      6      none    0         721 to 745     776.4      17.8     
-   fs_hot    2      6      none    0         721 to 745     777.5      18.1     
-   fs_hot    3      5      none    0         697 to 721     756.4      19.7     
-   fs_hot    4      5      none    0         697 to 721     755.7      18.6     
+   sf_cold   1      13     none    0         874 to 897     938.0      37.4
+   sf_cold   2      13     none    0         874 to 897     944.9      37.3
+   sf_cold   3      13     none    0         874 to 897     934.1      36.7
+   sf_cold   4      13     none    0         874 to 897     939.1      37.3
+   sf_cold   5      13     none    0         874 to 897     936.8      37.0
+   sf_cold   6      13     none    0         874 to 897     937.1      36.7
+   sf_cold   7      13     none    0         874 to 897     940.3      37.5
+   sf_cold   8      13     none    0         874 to 897     941.1      37.5
+   sf_cold   9      13     none    0         874 to 897     936.4      36.3
+   sf_cold   10     14     none    0         897 to 920     964.9      38.7
+   sf_cold   11     13     none    0         874 to 897     939.7      37.3
+   sf_cold   12     13     none    0         874 to 897     938.1      38.1
+   sf_cold   13     13     none    0         874 to 897     935.6      37.1
+   sf_cold   14     13     none    0         874 to 897     938.5      36.4
+   sf_cold   15     13     none    0         874 to 897     941.3      37.4
+   sf_cold   16     13     none    0         874 to 897     942.9      37.4
+   fs_hot    1      6      none    0         724 to 748     777.2      19.0
+   fs_hot    2      5      none    0         700 to 724     760.1      20.9
+   fs_hot    3      5      none    0         700 to 724     751.8      20.4
+   fs_hot    4      5      none    0         700 to 724     756.1      19.6
+   fs_hot    5      6      none    0         724 to 748     777.4      19.5
+   fs_hot    6      6      none    0         724 to 748     775.7      19.6
+   fs_hot    7      6      none    0         724 to 748     778.1      19.1
+   fs_hot    8      -      -       -         -              -          -
+   fs_hot    9      6      none    0         724 to 748     776.3      19.5
+   fs_hot    10     6      none    0         724 to 748     779.7      18.4
+   fs_hot    11     6      none    0         724 to 748     777.5      19.1
+   fs_hot    12     5      none    0         700 to 724     753.3      19.7
+   fs_hot    13     -      -       -         -              -          -
+   fs_hot    14     6      none    0         724 to 748     778.4      19.7
+   fs_hot    15     5      none    0         700 to 724     757.2      19.9
+   fs_hot    16     6      none    0         724 to 748     781.9      19.4
    ========= ====== ====== ======= ========= ============== ========== =========
 
-   Every sample wrote and read all 512 bits at the level that the search
-   chose from the monitor row, with no flag, so the array's worst cell wrote
-   in each of the 12 dies at a level two steps above the monitor row's
-   bracket. At sf_cold the search chose code 12 or 13 and so kept two codes
-   in hand below code 15. The samples measure only that the array's worst
-   cell lies under the chosen level; the bench does not bisect each cell.
+   The 30 samples that ran through wrote and read all 512 bits at the level that the
+   search chose from the monitor row, with no flag, so the array's worst
+   cell wrote in each of those dies at a level two steps above the monitor
+   row's bracket. At sf_cold the search chose code 13 in 15 samples and
+   code 14 in one (sample 10, level 964.9 mV), which keeps one code in hand
+   below code 15 there; at fs_hot it chose code 5 or 6. The samples
+   measure only that the array's worst cell lies under the chosen level;
+   the bench does not bisect each cell.
+
+   Samples 8 and 13 of fs_hot are misses of the simulator, not of the
+   circuit: ngspice stopped with "timestep too small" at 1401.67 and
+   1501.67 ns, 1.67 ns after a rising clock edge of the pattern phase, after
+   the search had ended. Sample 8's deck run again without the 2 ns step
+   limit stopped at 1851.67 ns, with and without KLU, so the step limit
+   and the solver only move the point where it stops. The two decks run
+   again by hand with reltol 1e-4 (the retry that the trim and rsnm searches
+   make), KLU and the 2 ns limit ran through (2026-12-23 14:10 UTC, one
+   thread each): both chose code 6 with no flag and wrote and read all 512
+   bits, at 780.3 and 774.4 mV, droop 19.1 and 19.2 mV. So every one of the
+   32 samples wrote all its bits, two of them judged from those reruns; the
+   make target itself does not retry yet.
+
+   An earlier run of 12 samples with the regulator of before its layout
+   split (2026-12-23 06:49 UTC), 8 at sf_cold and 4 at fs_hot, chose
+   codes 12 or 13 and 5 or 6 and also wrote every bit.
 
 Crossings of the ranges
    ``make crossings JOBS=4`` ran the regulator and DAC benches (loop, step,
@@ -498,40 +534,38 @@ Simulation rate
    UTC).
 
 CPU time of each bench
-   The clean-clone sign-off of 2026-12-23 (started 07:35 UTC, commit
-   be5c6d5, the three drawn blocks extracted) gave the minutes below, each
-   the time from the first to the last file of a one-thread run, summed over
-   the bench's runs (``python3 benches/record.py --minutes
+   The clean-clone sign-off of 2026-12-23 started 13:36 UTC (commit ecb648b,
+   the three drawn blocks extracted) gave the minutes below, each the time
+   from the first to the last file of a one-thread run, summed over the
+   bench's runs (``python3 benches/record.py --minutes
    build/signoff/lunwl_selftrim``). For its first 35 minutes the machine
-   also ran six write-yield samples beside the sign-off, so the pattern,
-   trim and rsnm runs of that time stand above their CPU time, by up to
-   about 1.7 times.
+   also ran up to five other one-thread simulations (write-yield samples
+   and the runs of sample 8 below), and two after that, so these minutes
+   stand above the CPU time of an unloaded machine. The run before, of
+   2026-12-23 07:35 UTC, is given beside it; it was loaded in the same way
+   for its first 35 minutes.
 
-   ========= ===== =========
-   Bench     Runs  Minutes
-   ========= ===== =========
-   pattern   5     228.0
-   rsnm      16    125.2
-   trim      5     108.9
-   step      5     13.9
-   startup   5     6.1
-   standby   1     3.9
-   loop      5     0.4
-   total     42    486.3
-   ========= ===== =========
+   ========= ===== ================== ==================
+   Bench     Runs  Minutes, 13:36 UTC Minutes, 07:35 UTC
+   ========= ===== ================== ==================
+   pattern   5     161.1              228.0
+   rsnm      16    106.3              125.2
+   trim      5     83.9               108.9
+   step      5     11.9               13.9
+   startup   5     4.5                6.1
+   standby   1     3.2                3.9
+   loop      5     0.4                0.4
+   total     42    371.3              486.3
+   ========= ===== ================== ==================
 
-   The spec check took 63 minutes of that run, and the planted dead address
-   reruns the pattern bench at tt once more. The trim search now runs on
-   the monitor slice and its bisection costs four write trials. One run at
-   sf_cold then took 11 minutes on a lightly loaded machine (``signoff sim
-   trim --corner sf_cold``), so about 55 minutes for the five corners against
-   101 before; this was not measured over a whole unloaded run. The
-   pattern bench grew with the heavier word and bit lines of the new cell
-   outline, from about 25 to about 30 minutes a corner. The planted dead
-   address took 26 minutes more (one pattern run at tt), and the whole
-   ``.ci/run`` took 90.5 minutes and 393 CPU-minutes, against the aim of 60,
-   so this stands in signoff/pending. The levels bench (16 samples at two corners)
-   and the three drawn blocks' own configurations add about 3 CPU-minutes.
+   The spec check took 46 minutes of that run and the planted dead address,
+   one more pattern run at tt, 21 minutes. The whole ``.ci/run`` took 71.4
+   minutes and 325 CPU-minutes against the aim of 60 (90.5 and 393 in the
+   run before), so this stands in signoff/pending. The pattern bench at
+   the slowest corner and the fault's pattern run after the spec check set
+   the wall time; with four runs side by side the pattern deck took about 20.5
+   minutes a corner (solver and step limit, below). The levels bench and
+   the three drawn blocks' own configurations took under 2 minutes.
 
 Solver and step limit
    Of the 268 s that the first 800 ns of the pattern deck took at tt (a copy

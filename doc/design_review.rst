@@ -188,8 +188,10 @@ their runs, which are described in the design notes.
      - W lowered by a wider access device (0.42 um), the regulator's offset
        cut to under 5 mV one sigma (V7), no limit eased. In the clean-clone
        sign-off of 2026-12-23 the trim bench gives W of 0.863 V at sf_cold,
-       code 12 and span_high 128.2 mV. The write-yield run chose code 12
-       or 13 at sf_cold in every one of its samples, with no flag.
+       code 12 and span_high 128.2 mV. The write-yield run of 32 samples
+       chose code 13 or 14 at sf_cold and 5 or 6 at fs_hot with no flag, and
+       every sample wrote all 512 bits (two of fs_hot judged from reruns
+       with reltol 1e-4 after ngspice stopped on too small a time step).
      - ``make write-yield``: every sample's code, flags and failing bits
    * - V3
      - vwl droops 18 to 33 mV at each access, more than a code step at
@@ -219,10 +221,15 @@ their runs, which are described in the design notes.
      - medium
      - The trim search runs on the monitor slice, as the rsnm search does,
        and the bisection costs four write trials where it used to cost six.
-       The CPU minutes of every bench are tabled in the design notes from one
-       whole run. Not closed: the heavier loads of the new cell outline made
-       the pattern bench slower, and the whole run still takes over an hour
-       on 8 cores.
+       The pattern deck and the searches factor with KLU and step up to
+       2 ns where nothing moves; the pattern deck then took 20.0 minutes at
+       tt and 20.6 at ss_cold with four runs side by side, with every locked
+       figure the same to 0.06 % (design notes, solver and step limit). The CPU minutes of every bench are tabled in the design
+       notes from one whole run. Not closed: the clean-clone run of
+       2026-12-23 started 13:36 UTC took 71.4 minutes and 325 CPU-minutes,
+       on 8 cores that it shared with other simulations, against 60 minutes;
+       the planted dead address alone reruns the 21-minute pattern bench
+       after the spec check.
      - CI wall time and the per-bench CPU table
    * - V6
      - A planted dead address line on the pattern bench could aim at a row

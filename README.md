@@ -26,18 +26,11 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` (which runs
-`make check`) on commit be5c6d5, started 2026-12-23 07:35 UTC with the locked
-limits beside it, except the trim rows at tt (see below). wl_regulator, wl_dac
-and row_driver ran on their extracted layouts (capacitance only), every
-other cell on its schematic with the wire loads of `spice/array.spice` and
-`spice/macro.spice`. The benches that run the search co-simulate lunwl_ctrl.
-In that run the trim bench's search at tt stopped with "timestep too small"
-at 671 ns, so the spec check ended in error at that one run and the
-models configuration in SIGNOFF FAIL (every other configuration in SIGNOFF
-PASS). The search is
-now run once more with reltol 1e-4 when that happens, and the trim rows at
-tt come from `signoff sim signoff/lunwl_selftrim.toml trim --corner tt` with
-that change (2026-12-23 08:39 UTC, same netlists).
+`make check`) on commit ecb648b, started 2026-12-23 13:36 UTC with the locked
+limits beside it. wl_regulator, wl_dac and row_driver ran on their extracted
+layouts (capacitance only), every other cell on its schematic with the wire
+loads of `spice/array.spice` and `spice/macro.spice`. The benches that run
+the search co-simulate lunwl_ctrl.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
@@ -45,26 +38,25 @@ that change (2026-12-23 08:39 UTC, same netlists).
 | access | at most 4.0 ns | 2.27 ns | ss_cold |
 | search | at most 64 cycles | 51 cycles | ss_cold, sf_cold |
 | supply_current | at most 500 uA | 404.0 uA | tt |
-| level_margin | 40 to 120 mV | 57.6 mV (greatest 76.4) | sf_cold |
+| level_margin | 40 to 120 mV | 57.5 mV (greatest 76.0) | sf_cold |
 | step_size | at most 25 mV | 24.01 mV | ss_cold |
-| span_low | at least 0 mV | 29.5 mV | fs_hot |
-| span_high | at least 0 mV | 128.2 mV | sf_cold |
+| span_low | at least 0 mV | 33.2 mV | fs_hot |
+| span_high | at least 0 mV | 128.1 mV | sf_cold |
 | headroom | at least 50 mV | 67.9 mV | fs_hot |
 | rsnm | at least 90 mV, mean less 3 sigma | 195.7 mV over 16 samples (smallest sample 207.8) | fs_hot |
 | loop_pm | at least 55 degrees | 57.5 degrees | sf_cold |
 | step_settle | at most 20 ns | 15.2 ns | fs_hot |
 | startup | at most 500 ns | 462.7 ns | fs_hot |
 | upward_settle (own row) | at most 70 ns | 44.5 ns | ss_cold |
-| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 2.86 mV (b) | sf_cold |
-| levels_headroom (own row) | at least 50 mV, every sample | 67.9 mV (b) | ss_cold |
+| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | (b) | |
+| levels_headroom (own row) | at least 50 mV, every sample | (b) | |
 | leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot |
 | model_access, logic, flow rows | | not built | |
 
-(b) In the clean-clone run the levels rows ran at ss_cold alone (2.72 mV, 67.9
-mV), because a row with samples runs at one corner unless it names its
-corners. The rows now name ss_cold and sf_cold, and these figures come from
-`signoff run signoff/lunwl_selftrim_levels.toml` after that change
-(2026-12-23 09:12 UTC, SIGNOFF PASS, regulator and DAC extracted).
+(b) 2.86 mV at sf_cold (2.72 mV at ss_cold) and at least 67.9 mV (ss_cold,
+sample 4), each over 16 samples at ss_cold and sf_cold, from
+`signoff run signoff/lunwl_selftrim_levels.toml` in the same run (SIGNOFF
+PASS, regulator and DAC extracted).
 
 The three drawn blocks passed DRC (the kit's KLayout deck), LVS and
 extraction in the same run, each with its own row on the block alone,
@@ -78,12 +70,15 @@ extracted:
 
 The two planted faults of this project (a dead address line, and the word-line
 driver's drain left off the word line in the row driver's layout) were both
-caught. The whole run took 90.5 minutes and 393 CPU-minutes on 8 cores, which
-were shared with other runs for its first 35 minutes.
+caught. `.ci/run` passed: SIGNOFF OPEN for the models configuration (only
+rows of signoff/pending open) and SIGNOFF PASS for the other four. The whole
+run took 71.4 minutes and 325 CPU-minutes on 8 cores, which it shared with
+up to five other one-thread simulations for its first 35 minutes and two
+after; the spec check took 46 minutes and the planted dead address 21.
 
 The search chose code 8 at tt, 10 at ss_cold, 6 at ff_hot, 12 at sf_cold and
 4 at fs_hot in the pattern bench, with no flag raised. The minimum writing
-level as the trim bench measures it is 0.863 V at sf_cold and 0.682 V at
+level as the trim bench measures it is 0.863 V at sf_cold and 0.685 V at
 fs_hot. The supply current leaves out lunwl_ctrl, which Icarus simulates
 without current. Rows not met and parts not built stand in
 `signoff/pending`.
