@@ -69,10 +69,10 @@ set num_threads=1
 set xtrtol=7
 * trapezoidal integration stopped on a too-small time step at fs_hot
 option method=gear
-* KLU factors the matrix in a third of the time of the default solver, with the same time points
+* KLU factored the matrix in a third of the time of the default solver at tt, with the same time points (design notes, solver and step limit)
 option klu
 save v(clk) v(rst_n) v(ready) v(check) v(alternate) v(vwl) v(vref) v(vdd) v(cal_fail) v(cal_clip) v(cal_floor) v(code0) v(code1) v(code2) v(code3) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(expect0) v(expect1) v(expect2) v(expect3) v(expect4) v(expect5) v(expect6) v(expect7) v(expect8) v(expect9) v(expect10) v(expect11) v(expect12) v(expect13) v(expect14) v(expect15) i(vdd) i(vdda)
-* a 2 ns step limit in place of the print step's 0.5 ns: the ramp, the reset wait and the idle cycles take a third fewer points
+* a 2 ns step limit in place of the print step's 0.5 ns: the first 800 ns (ramp, reset wait, search start) take 30 % fewer points, the whole run 10 %
 tran 0.5n 1890n 0 2n
 set wr_singlescale
 set wr_vecnames
