@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL := rtl/lunwl_ctrl.sv rtl/lunwl_ctrl_cosim.sv
 
-.PHONY: all netlist rtl layout layout-png test signoff check pattern plots clean crossings write-yield
+.PHONY: all netlist rtl layout layout-png test signoff $(CONFIGS:%=signoff-%) check pattern plots clean crossings write-yield
 all: netlist rtl layout
 
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/
@@ -30,12 +30,14 @@ rtl: $(BUILD)/rtl/lunwl_ctrl.vvp $(BUILD)/benches/pattern_stimulus.spice $(BUILD
 test: all
 	python3 -m unittest discover -s tests -t . -v
 
+# the drawn blocks' and the levels configurations run beside the macro's, whose planted faults leave cores idle
+CONFIGS := $(basename $(notdir $(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config || status=1; \
-	done; \
+	@status=0; $(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:%=signoff-%) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 check: test signoff
 

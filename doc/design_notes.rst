@@ -590,6 +590,25 @@ Solver and step limit
    and the trim and rsnm searches run this way; the trim search at fs_hot
    then took 5.8 minutes against 12.1 in the loaded run.
 
+Idle rows of the monitor slice merged
+   Of the 2,281 MOS devices of the trim search deck at tt, 480 were the
+   access devices of the fifteen idle rows, one per cell. Their word lines
+   stay low through the whole search, so each of them only adds its leakage
+   and junction load to a bit line. The slice now keeps one access device
+   per bit line and row parity, with the multiplier of the rows it stands
+   for (m = 8 for the even rows, which hold 0, and m = 7 for the odd rows,
+   which hold 1); every row keeps its word-line wire. The kit's mismatch
+   scales with the multiplier, so a merged device carries the spread of the
+   mean of its rows. The deck then has 1,865 devices. Run ``signoff sim
+   signoff/lunwl_selftrim.toml trim --corner tt -j 1`` before and after the
+   change, side by side (2026-12-23, 16:42 and 16:52 UTC, extracted blocks):
+   the search took 5.9 minutes against 8.2, a write trial 57 s against
+   68 s, and the whole bench 9.8 minutes against 13.2, with every printed
+   figure the same (code 8, search level 835.17 mV, W 772.23 mV, margin
+   62.945 mV). With fewer devices drawing mismatch, the devices after them
+   in the netlist can draw other numbers, so the rsnm samples of a later
+   run need not be the same dies as before.
+
 Operating point of the trim write trials
    Each write trial of the trim bench starts the whole macro with its
    supplies up, and its operating point needed several minutes of gmin

@@ -187,7 +187,21 @@ class MonitorSlice(unittest.TestCase):
         self.assertTrue(rows[15].endswith(" array_row"))
         self.assertTrue(rows[0].endswith(" array_access_row0"))
         self.assertTrue(rows[1].endswith(" array_access_row1"))
-        self.assertTrue(rows[14].endswith(" array_access_row0"))
+        self.assertTrue(rows[2].endswith(" array_wire_row"))
+        self.assertTrue(rows[14].endswith(" array_wire_row"))
+
+    def test_idle_rows_merge_by_parity(self):
+        text = monitor.monitor_slice(self.cell, self.array)
+        self.assertIn("XM5 bl wl vss vss sg13_lv_nmos w=0.3u l=0.18u m=8", text)
+        self.assertIn("XM5 bl wl vdda vss sg13_lv_nmos w=0.3u l=0.18u m=7", text)
+        self.assertEqual(text.count(" vss bitcell_access0\n"), 16)
+
+    def test_own_multiplier_is_scaled(self):
+        text = monitor.monitor_slice(self.cell.replace("w=0.3u l=0.18u", "w=0.3u m=2 l=0.18u"), self.array)
+        self.assertIn("XM6 blb wl vdda vss sg13_lv_nmos w=0.3u m=16 l=0.18u", text)
+        self.assertIn("XM6 blb wl vss vss sg13_lv_nmos w=0.3u m=14 l=0.18u", text)
+        with self.assertRaises(spicerun.SpiceError):
+            monitor.monitor_slice(self.cell.replace("w=0.3u l=0.18u", "w=0.3u m=two l=0.18u"), self.array)
 
     def test_access_devices_hold_opposite_levels(self):
         text = monitor.monitor_slice(self.cell, self.array)
@@ -207,7 +221,7 @@ class MonitorSlice(unittest.TestCase):
 
     def test_reduced_rows_keep_the_word_line_wire(self):
         text = monitor.monitor_slice(self.cell, self.array)
-        self.assertEqual(text.count("xcwa wl vss cparasitic c=7f"), 3)
+        self.assertEqual(text.count("xcwa wl vss cparasitic c=7f"), 4)
 
     def test_array_row_without_wire_fails(self):
         with self.assertRaises(spicerun.SpiceError):
