@@ -45,6 +45,9 @@ let phase = 180/pi*cph(loop)
 meas ac ugf_code0 when mag=0 fall=1
 meas ac phase_code0 find phase when mag=0 fall=1
 meas ac dc_code0 find mag at=10k
+set wr_singlescale
+set wr_vecnames
+wrdata loop_code0.txt mag phase
 set ugf0 = $&ugf_code0
 set phase0 = $&phase_code0
 set dc0 = $&dc_code0
@@ -61,6 +64,7 @@ let phase = 180/pi*cph(loop)
 meas ac ugf_code15 when mag=0 fall=1
 meas ac phase_code15 find phase when mag=0 fall=1
 meas ac dc_code15 find mag at=10k
+wrdata loop_code15.txt mag phase
 
 * worst of the two codes; ngspice min() reduces one vector, so compare by hand
 let pm_code0_deg = 180 + $phase0

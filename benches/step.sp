@@ -33,6 +33,9 @@ set num_threads=1
 option method=gear reltol=1e-4
 save vwl vdac
 tran 100p 1820n
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt v(vwl) v(vdac)
 
 * final levels, 1 ns before the next change
 meas tran final3 find v(vwl) at=179n

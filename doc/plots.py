@@ -58,12 +58,50 @@ def butterfly(run):
     figure.savefig(os.path.join(OUT, "butterfly_fs_hot.png"), dpi=90)
 
 
+def step(run):
+    path = one(os.path.join(run, "**", "step", "tt", "step.txt"))
+    table = measure.read_table(path)
+    time = [1e9 * t for t in measure.column(table, "time")]
+    figure, axes = plt.subplots(figsize=(6.4, 3.2))
+    axes.plot(time, measure.column(table, "v(vdac)"), label="DAC tap", linewidth=0.8)
+    axes.plot(time, measure.column(table, "v(vwl)"), label="vwl", linewidth=0.8)
+    axes.set_xlabel("time (ns)")
+    axes.set_ylabel("V")
+    axes.set_xlim(0, 1820)
+    axes.legend(loc="lower right", fontsize=8)
+    axes.grid(alpha=0.3)
+    axes.set_title("Regulator code steps at tt, word line switching from 1710 ns", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "step_tt.png"), dpi=90)
+
+
+def bode(run):
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 4.4))
+    for code in (0, 15):
+        table = measure.read_table(one(os.path.join(run, "**", "loop", "tt", f"loop_code{code}.txt")))
+        frequency = measure.column(table, "frequency")
+        top.semilogx(frequency, measure.column(table, "mag"), label=f"code {code}", linewidth=0.8)
+        bottom.semilogx(frequency, measure.column(table, "phase"), linewidth=0.8)
+    top.set_ylabel("loop gain (dB)")
+    top.axhline(0, color="grey", linewidth=0.6)
+    top.legend(fontsize=8)
+    top.grid(alpha=0.3, which="both")
+    bottom.set_ylabel("phase (deg)")
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.grid(alpha=0.3, which="both")
+    top.set_title("Regulator loop broken at the feedback input, tt, word-line load", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "loop_tt.png"), dpi=90)
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: plots.py RUN_FOLDER")
     os.makedirs(OUT, exist_ok=True)
     search(sys.argv[1])
     butterfly(sys.argv[1])
+    step(sys.argv[1])
+    bode(sys.argv[1])
 
 
 if __name__ == "__main__":
