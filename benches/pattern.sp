@@ -35,7 +35,8 @@ xbd13 d13 l_d13 vbench 0 sg13g2_buf_1
 xbd14 d14 l_d14 vbench 0 sg13g2_buf_1
 xbd15 d15 l_d15 vbench 0 sg13g2_buf_1
 
-xdut clk rst_n en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ready cal_fail cal_clip cal_floor code0 code1 code2 code3 vref vwl vdd vdda 0 lunwl_selftrim
+xtierecal recal vbench 0 sg13g2_tielo
+xdut clk rst_n en we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 recal q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 ready cal_fail cal_clip cal_floor code0 code1 code2 code3 vref vwl vdd vdda 0 lunwl_selftrim
 
 * the user's logic on each output, 10 um of wire and a gate
 xlq0 q0 0 cparasitic c=3f

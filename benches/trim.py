@@ -19,7 +19,7 @@ def search_body(supply, stop_ns=1260, reltol=None):
 .include $ROOT/build/benches/powerup_top.ic
 .include $ROOT/benches/bringup.spice
 xidle idle vbench 0 sg13g2_tielo
-xdut clk rst_n idle idle idle idle idle idle {' '.join('idle' for _ in BITS)} {q} ready cal_fail cal_clip cal_floor code0 code1 code2 code3 vref vwl vdd vdda 0 lunwl_selftrim
+xdut clk rst_n idle idle idle idle idle idle {' '.join('idle' for _ in BITS)} idle {q} ready cal_fail cal_clip cal_floor code0 code1 code2 code3 vref vwl vdd vdda 0 lunwl_selftrim
 {chr(10).join(f'xl{net} {net} 0 cparasitic c=3f' for net in q.split() + ['ready', 'cal_fail', 'cal_clip', 'cal_floor', 'code0', 'code1', 'code2', 'code3'])}
 .control
 set num_threads=1

@@ -48,6 +48,12 @@ Ports
      - vdd logic
      - user port, registered by lunwl_ctrl on the falling edge of clk once
        ready is high
+   * - recal
+     - input
+     - vdd logic
+     - field re-run request, raised while ready is high and held until
+       ready has fallen and risen again; low at power-up and through a
+       power-up reset
    * - dout[15:0]
      - output
      - vdd logic
@@ -113,6 +119,35 @@ Search
 
 The code levels are vref (27 + code) / 42, from 0.643 V at code 0 to vref at
 code 15 in steps of vref / 42.
+
+Field re-run
+------------
+
+A re-run tracks the drift of the cells' thresholds in the field. recal,
+registered at a falling edge while ready is high, lets the access registered
+at the same edge complete and then drops ready. lunwl_ctrl reads the row that
+its row counter holds into the saved-data register, runs the search of the
+start-up on that row, writes the saved word back at the new code and reads
+the row of the user's last read once more, so that dout holds the user's
+word again when ready rises. The first re-run takes row 15, the next rows 0,
+1 and so on, so 16 re-runs visit every row. A re-run keeps ready low for 48
+to 61 cycles (logic testbench). dout follows the re-run's reads while ready
+is low.
+
+lunwl_ctrl keeps the lowest writing code of each row in a table of 16
+entries, every entry taking row 15's result at start-up, and chooses
+min(highest entry + 2, 15). A drift in either direction is therefore
+followed within 16 re-runs. After a re-run the flags describe the highest
+entry: cal_fail when some row did not write at code 15, cal_clip when the
+highest entry is 14 or 15, and cal_floor when every row wrote at code 0.
+
+A reset that arrives while a re-run holds probe data in its row is deferred
+as long as recal stays high. lunwl_ctrl returns to the code in use before
+the re-run, writes the saved word back and then applies the reset, so no
+user data are lost. At power-up no re-run is active and the reset acts at
+once. recal must be low at power-up, since no register can tell a re-run
+from its power-up state, and a user who drops recal during a re-run and then
+resets can lose the row under test.
 
 Results
 -------

@@ -676,3 +676,74 @@ Level margin at fs_hot
    2026-12-22 22:17 UTC, six trials). The sign-off run started 22:47 UTC
    gave the same figure at fs_hot and 46.2 mV at sf_cold, the least of the
    five corners.
+
+Search logic, model and flow
+----------------------------
+
+Reset during a field re-run
+   In the first top level rst_n went straight to the macro, where it holds
+   the input latches in reset, so a write-back of the saved word during a
+   reset could never reach the array. lunwl_ctrl now drives the macro's
+   reset (m_rst_n), which equals rst_n except while a re-run holds probe
+   data in its row and recal is still high. No register can tell a re-run
+   from its state at power-up, so the deferral is gated by recal, and recal
+   must be low at power-up. The pattern bench at tt gave the same figures
+   with the new top level and recal tied low (512 bits, 48 cycles,
+   1.4783 ns, 404.0 uA; ``signoff sim pattern --corner tt`` before and
+   after, 2026-12-23 from 17:10 UTC).
+
+Read-back path of the re-run logic
+   The first lunwl_ctrl with the re-run table missed setup by 13.9 ns at
+   the slow corner in the OpenROAD flow (flow bench, 2026-12-23 about
+   17:40 UTC). The flow's SDC took m_dout as valid 4.0 ns after the rising
+   edge and sampled at the falling edge, and from it the read-back compare,
+   the table's maximum over 16 entries, the chosen code and the settle
+   count all lay in one half cycle. Three changes closed it. The other
+   rows' maximum is registered, since the table and the row counter stay
+   put through a re-run, and is taken as a tree of four levels (the chain
+   of 15 comparisons alone missed a whole cycle by 2.57 ns). Both outcomes
+   of a probe are prepared from registers, so the read-back only selects
+   one. The SDC carries the timing exception of the read-back: every read
+   is taken a whole cycle late, at the falling edge that ends the next
+   (write) cycle, and the output latches hold the word until the next
+   read, so m_dout is a two-cycle path from its rising edge (slack -1.33 ns
+   at the slow corner before the exception). The flow bench then gave
+   0 violations, 0.371 ns of slack at the slow corner and 0.125 ns at the
+   fast one (``signoff sim`` of the flow bench, 2026-12-23 18:57 UTC). A
+   lockstep run of the final lunwl_ctrl against the start-up-only one,
+   recal low, over 42,852 falling edges and 400 random resets gave no
+   output difference.
+
+Power of the logic
+   The same flow run reports 3.09 mW for lunwl_ctrl at 100 MHz with
+   OpenSTA's default switching activity, about 2.6 mA at 1.2 V, against
+   404 uA for the whole macro at tt. Most of it is the clock to about 180
+   registers, each on the falling edge with an inverter of its own; the
+   platform's clock-gating cells are on its list of cells the flow must not
+   use. The supply_current row counts the macro alone, as the logic draws
+   no current in ngspice. This is not mended and stands in signoff/pending.
+
+Time-step limit in the model's transistor read
+   The model bench's transistor read first ran with the 2 ns step limit of
+   the pattern deck and gave 1.4777 ns at tt against 1.4352 ns with a
+   10 ps limit (wl_en alone 598 against 568 ps). A source with a corner
+   every 25 ps through the checked read now holds the step there. The
+   pattern bench keeps the 2 ns limit, so pattern.t_access_ns reads about
+   3 % high at tt, on the safe side of the access row; it was not run again
+   with a finer step.
+
+Sense delay measured before wl_en rose
+   In the model bench's sense run at ss_cold the replica bit-line ramp
+   crossed half supply at 0.80 ns, while wl_en, which gates sae, rose only
+   at 0.82 ns, so the fast ramp's trip delay came out above the slow one's.
+   The ramp now starts 2 ns after the edge, and the bench stops if wl_en
+   was not up 0.2 ns before each crossing.
+
+Global density rules in the flow
+   The kit's KLayout deck checks metal and active density over the whole
+   die (35 to 60 % in 800 um windows), which a 188 um block without fill of
+   active and poly cannot meet, and which the chip's fill settles. The flow
+   runs the deck once more with densityRules=false; flow.violations counts
+   routing DRC, antennas, that run and the slew, capacitance and fanout
+   limits, and the density errors are printed apart as
+   flow.density_violations (9 in the run of the final lunwl_ctrl).

@@ -272,3 +272,41 @@ their runs, which are described in the design notes.
        step and DAC benches were run again.
      - levels bench with 16 samples, loop and step rows
 
+   * - P3
+     - recal re-runs the search on row 5 and, after 0xAAAA is written into
+       it, rst_n falls. Reset clears the saved-data register and the
+       start-up search restores row 15 only, so row 5 keeps the probe
+       pattern and no flag says so.
+     - medium
+     - rst_n is synchronised in lunwl_ctrl. While a re-run holds probe data
+       in its row and recal is still high, the reset reaches neither the
+       registers nor the macro (m_rst_n); lunwl_ctrl returns to the code in
+       use before the re-run, writes the saved word back and then lets the
+       reset through. At power-up the reset acts at once, so recal must be
+       low then. With recal low, a lockstep run against the start-up-only
+       lunwl_ctrl over 42,852 falling edges and 400 random resets gave no
+       output difference.
+     - testbench of lunwl_ctrl (make test): rst_n falling at each of 140
+       half-cycles of a re-run, pulses of 300, 4 and 2 ns, every row
+       checked afterwards, none lost
+   * - P4
+     - A user read of row 3 launched with recal high: dout holds row 3's
+       word for one cycle, then carries the re-run's reads, and still holds
+       the last checkerboard when ready rises.
+     - medium
+     - Before ready rises, lunwl_ctrl reads once more the row of the
+       user's last read. The datasheet says that dout follows the re-run
+       while ready is low.
+     - testbench of lunwl_ctrl: dout after every re-run equals the user's
+       last read
+   * - P5
+     - A model compared with a transistor read at the code the search chose
+       needs the transistor search in the same run, 4 to 7 CPU-minutes
+       before the read, at five corners and again for the planted model
+       fault.
+     - medium
+     - The model runs its own search in Icarus, with the real lunwl_ctrl,
+       and its code is held on the transistor macro for a write and a read
+       from a supply ramp. The model bench takes 3.2 to 3.9 CPU-minutes a
+       corner.
+     - model bench at every corner (model_access row), per-bench CPU table

@@ -1,16 +1,16 @@
 `timescale 1ns / 10ps
 
 // ngspice d_cosim fills the ports in declaration order, most significant bit
-// first, so the instance sees one 40-bit input list in[39:0] and one 30-bit
-// output list out[29:0]. The input is split in two ports because the Icarus
+// first, so the instance sees one 41-bit input list in[40:0] and one 31-bit
+// output list out[30:0]. The input is split in two ports because the Icarus
 // shim (ivlng) carries at most 32 bits a port and drops the rest.
 module lunwl_ctrl_cosim (
   input  logic [15:0] in_dout,
-  input  logic [23:0] in_port,
-  output logic [29:0] out
+  input  logic [24:0] in_port,
+  output logic [30:0] out
 );
 
-  logic [39:0] in;
+  logic [40:0] in;
 
   assign in = {in_dout, in_port};
 
@@ -33,7 +33,9 @@ module lunwl_ctrl_cosim (
     .we        (in[3]),
     .addr      (in[7:4]),
     .din       (in[23:8]),
-    .m_dout    (in[39:24]),
+    .recal     (in[24]),
+    .m_dout    (in[40:25]),
+    .m_rst_n   (out[30]),
     .m_en      (out[0]),
     .m_we      (out[1]),
     .m_addr    (out[5:2]),
