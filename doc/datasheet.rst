@@ -99,8 +99,47 @@ at the next falling edge F1 gets the word of that request.
    dout                     |--t_access--X== word, held
                                          ^ sample at F1
 
-Setup and hold of the user port are those of lunwl_ctrl's registers at the
-falling edge. They come from the flow's timing report, which is not run yet.
+The user port, recal and rst_n must be stable from 2.0 ns before the falling
+edge of clk that registers them, and may change from the next rising edge on.
+These are the constraints with which lunwl_ctrl goes through the OpenROAD
+flow, the user's launch at the rising edge taking up to 3.0 ns. The flow met
+them with a 5 % derate at the slow and the fast corner of the kit's
+Liberty, together with the macro's side: dout valid 4.0 ns after the rising
+edge and taken a whole cycle later, and the macro's input latches with
+1.0 ns of setup before the rising edge. The worst slack was 0.371 ns at the
+slow corner and 0.125 ns at the fast one, with no routing, DRC or antenna
+violation (flow bench, 2026-12-23 18:57 UTC).
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Minimum
+     - Typical
+     - Maximum
+   * - vdd, vdda
+     - 1.08 V
+     - 1.20 V
+     - 1.32 V
+   * - vref
+     - 0.990 V
+     - 1.000 V
+     - 1.010 V
+   * - junction temperature
+     - -40 C
+     - 27 C
+     - 85 C
+   * - clk frequency, 50 % duty cycle
+     -
+     - 100 MHz
+     - 100 MHz
+   * - rst_n low after vdd is within range
+     - 500 ns
+     -
+     -
 
 Search
 ------

@@ -94,6 +94,45 @@ def bode(run):
     figure.savefig(os.path.join(OUT, "loop_tt.png"), dpi=90)
 
 
+CORNERS = ("tt", "ss_cold", "ff_hot", "sf_cold", "fs_hot")
+
+
+def printed(path):
+    """The name = value lines that a command bench printed."""
+    figures = {}
+    with open(path) as handle:
+        for line in handle:
+            name, equals, value = line.partition("=")
+            if equals:
+                try:
+                    figures[name.strip()] = float(value)
+                except ValueError:
+                    continue
+    return figures
+
+
+def access(run):
+    model, transistors = [], []
+    for corner in CORNERS:
+        figures = printed(one(os.path.join(run, "**", "model", corner, "command.log")))
+        if "access_ns" not in figures or "transistor_access_ns" not in figures:
+            raise SystemExit(f"plots: the model bench at {corner} printed no access")
+        model.append(figures["access_ns"])
+        transistors.append(figures["transistor_access_ns"])
+    figure, axes = plt.subplots(figsize=(6.0, 3.2))
+    places = range(len(CORNERS))
+    axes.bar([x - 0.2 for x in places], transistors, width=0.4, label="transistors")
+    axes.bar([x + 0.2 for x in places], model, width=0.4, label="model")
+    axes.axhline(4.0, color="grey", linewidth=0.8, linestyle="--")
+    axes.set_xticks(list(places), CORNERS)
+    axes.set_ylabel("read access (ns)")
+    axes.legend(fontsize=8, loc="upper right")
+    axes.grid(alpha=0.3, axis="y")
+    axes.set_title("Read access at the model's code, clock to last dout bit", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(os.path.join(OUT, "access_corners.png"), dpi=90)
+
+
 def main():
     if len(sys.argv) != 2:
         raise SystemExit("usage: plots.py RUN_FOLDER")
@@ -102,6 +141,7 @@ def main():
     butterfly(sys.argv[1])
     step(sys.argv[1])
     bode(sys.argv[1])
+    access(sys.argv[1])
 
 
 if __name__ == "__main__":

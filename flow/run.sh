@@ -15,6 +15,9 @@ done
 rm -f "$work/report.log"
 mkdir -p "$work"
 
+# make check runs the configurations under make -j, whose jobserver and -k
+# would reach the flow's own make and break the order of its steps
+unset MAKEFLAGS MFLAGS MAKELEVEL
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" NUM_CORES=2 finish drc
 
 # The deck's global density rules cover a whole chip (35 % metal, 800 um
