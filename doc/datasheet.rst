@@ -216,8 +216,12 @@ Results
      - sf_cold
    * - read SNM at the chosen level, mean less 3 sigma
      - 90 mV
-     - 195.7 mV over 16 samples
+     - 197.9 mV over 16 samples
      - fs_hot
+   * - model read access against the transistors
+     - 10 %
+     - 0.89 %
+     - ss_cold
    * - regulator phase margin
      - 55 degrees
      - 57.5 degrees
@@ -240,27 +244,45 @@ Results
      - ff_hot
 
 The figures come from the clean-clone sign-off run of 2026-12-23 started
-13:36 UTC (commit ecb648b), with wl_regulator, wl_dac and row_driver
-extracted from their layouts and every other cell from its schematic. The
-chosen codes were 8 (tt), 10
-(ss_cold), 6 (ff_hot), 12 (sf_cold) and 4 (fs_hot). The start-up of the
-regulator at ff, 85 C and 1.08 V, a crossing of the ranges that the five
-corners leave out, takes 573.5 ns on the schematic and is not yet within
-the 500 ns.
+20:07 UTC (commit 7bb637b), with wl_regulator, wl_dac and row_driver
+extracted from their layouts and every other cell from its schematic, save
+the model row, which compares the timed real-number model with a transistor
+read at the code that the model's own search chose. The chosen codes were 8
+(tt), 10 (ss_cold), 6 (ff_hot), 12 (sf_cold) and 4 (fs_hot). The supply
+current leaves out lunwl_ctrl, which the flow puts at 3.09 mW at 100 MHz with
+its default switching activity. The start-up of the regulator at ff, 85 C and
+1.08 V, a crossing of the ranges that the five corners leave out, takes
+573.5 ns on the schematic and is not yet within the 500 ns.
 
 .. figure:: img/search_tt.png
 
    vwl during the search at tt. The code steps from 15 to 7, 3, 5 and 6, the
    word lines of the monitor row and the replica row droop vwl on every
    access, and ready rises 48 cycles after rst_n with code 8. From the
-   pattern bench of the clean-clone sign-off of 2026-12-23 started 07:35 UTC,
-   drawn by ``make plots`` (doc/plots.py).
+   pattern bench.
 
 .. figure:: img/butterfly_fs_hot.png
 
    Read butterfly of a bit cell at the level chosen by the search, fs_hot,
-   first mismatch sample of the rsnm bench in the same run (read SNM
-   217.1 mV at code 6).
+   first mismatch sample of the rsnm bench.
+
+.. figure:: img/step_tt.png
+
+   Code steps of the regulator with the word-line load at tt (step bench),
+   the DAC tap and vwl, with one word line switching from 1710 ns.
+
+.. figure:: img/loop_tt.png
+
+   Loop gain of the regulator broken at its feedback input, codes 0 and 15,
+   tt (loop bench).
+
+.. figure:: img/access_corners.png
+
+   Read access at the model's code over the five corners, transistors
+   against the model (model bench). The dashed line is the 4.0 ns limit.
+
+The plots above are drawn by ``make plots RUN=...`` (doc/plots.py) from the
+run folder of the clean-clone sign-off named under Results.
 
 Drawn blocks
 ------------

@@ -534,38 +534,45 @@ Simulation rate
    UTC).
 
 CPU time of each bench
-   The clean-clone sign-off of 2026-12-23 started 13:36 UTC (commit ecb648b,
-   the three drawn blocks extracted) gave the minutes below, each the time
-   from the first to the last file of a one-thread run, summed over the
-   bench's runs (``python3 benches/record.py --minutes
-   build/signoff/lunwl_selftrim``). For its first 35 minutes the machine
-   also ran up to five other one-thread simulations (write-yield samples
-   and the runs of sample 8 below), and two after that, so these minutes
-   stand above the CPU time of an unloaded machine. The run before, of
-   2026-12-23 07:35 UTC, is given beside it; it was loaded in the same way
-   for its first 35 minutes.
+   The clean-clone sign-off of 2026-12-23 started 20:07 UTC (commit
+   7bb637b, the three drawn blocks extracted, nothing else running on the
+   8 cores) gave the minutes below, each the time from the first to the last
+   file of a one-thread run, summed over the bench's runs (``python3
+   benches/record.py --minutes build/signoff/lunwl_selftrim``; the flow
+   bench runs two threads). The run of 13:36 UTC, loaded by other
+   simulations for its first 35 minutes and before the idle rows of the
+   monitor slice were merged, is given beside it.
 
    ========= ===== ================== ==================
-   Bench     Runs  Minutes, 13:36 UTC Minutes, 07:35 UTC
+   Bench     Runs  Minutes, 20:07 UTC Minutes, 13:36 UTC
    ========= ===== ================== ==================
-   pattern   5     161.1              228.0
-   rsnm      16    106.3              125.2
-   trim      5     83.9               108.9
-   step      5     11.9               13.9
-   startup   5     4.5                6.1
-   standby   1     3.2                3.9
-   loop      5     0.4                0.4
-   total     42    371.3              486.3
+   pattern   5     150.7              161.1
+   rsnm      16    102.4              106.3
+   trim      5     64.6               83.9
+   model     5     17.3               not built
+   step      5     16.3               11.9
+   startup   5     6.1                4.5
+   flow      1     5.9                not built
+   standby   1     4.2                3.2
+   loop      5     0.5                0.4
+   total     48    368.1              371.3
    ========= ===== ================== ==================
 
-   The spec check took 46 minutes of that run and the planted dead address,
-   one more pattern run at tt, 21 minutes. The whole ``.ci/run`` took 71.4
-   minutes and 325 CPU-minutes against the aim of 60 (90.5 and 393 in the
-   run before), so this stands in signoff/pending. The pattern bench at
-   the slowest corner and the fault's pattern run after the spec check set
-   the wall time; with four runs side by side the pattern deck took about 20.5
-   minutes a corner (solver and step limit, below). The levels bench and
-   the three drawn blocks' own configurations took under 2 minutes.
+   With eight runs side by side a run takes longer than alone: the trim
+   search at tt took 5.9 minutes alone and a rsnm search at fs_hot 6.4
+   minutes on average here. The spec check took 51 minutes and the planted
+   faults, which run side by side after it, 26 minutes (the dead
+   address's pattern run at tt sets it). The whole ``.ci/run`` took 74.8
+   minutes against the aim of 60, so this stands in signoff/pending. Three
+   attempts were made: the trim search moved to the monitor slice with fewer
+   write trials (V5), KLU with a 2 ns step limit (solver and step limit,
+   below), and the idle rows of the slice merged with the five
+   configurations signed off side by side (idle rows of the monitor slice
+   merged, below). The model and flow benches came in with the last, and
+   the sum of the runs (368 minutes over 8 cores) with the 20-minute
+   pattern run of the dead-address fault after it already sets about 66
+   minutes. The pattern deck at five corners, the 16 rsnm searches (both
+   locked) and that fault are what is left.
 
 Solver and step limit
    Of the 268 s that the first 800 ns of the pattern deck took at tt (a copy
@@ -747,3 +754,14 @@ Global density rules in the flow
    routing DRC, antennas, that run and the slew, capacitance and fanout
    limits, and the density errors are printed apart as
    flow.density_violations (9 in the run of the final lunwl_ctrl).
+
+Flow steps out of order under make check
+   In the clean-clone run of 2026-12-23 started 19:03 UTC the flow bench
+   stopped with "No rule to make target 2_1_floorplan.sdc", although the
+   same script had routed lunwl_ctrl when run by hand. make check runs the
+   five configurations under ``make -j 5 -k``, and its MAKEFLAGS (the
+   jobserver and -k) reach the flow's own make through signoff and the
+   bench, which is taken as the cause; the failure was not reproduced with
+   the old script. flow/run.sh now clears MAKEFLAGS, MFLAGS and MAKELEVEL before the
+   flow; run by hand in a fresh clone with those flags set, it routed to
+   the end. That run was stopped before its planted faults had finished.

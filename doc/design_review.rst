@@ -225,11 +225,13 @@ their runs, which are described in the design notes.
        2 ns where nothing moves; the pattern deck then took 20.0 minutes at
        tt and 20.6 at ss_cold with four runs side by side, with every locked
        figure the same to 0.06 % (design notes, solver and step limit). The CPU minutes of every bench are tabled in the design
-       notes from one whole run. Not closed: the clean-clone run of
-       2026-12-23 started 13:36 UTC took 71.4 minutes and 325 CPU-minutes,
-       on 8 cores that it shared with other simulations, against 60 minutes;
-       the planted dead address alone reruns the 21-minute pattern bench
-       after the spec check.
+       notes from one whole run. The idle rows of the monitor slice are
+       merged by parity (trim search 5.9 against 8.2 minutes at tt, same
+       figures) and the five configurations sign off side by side. Not
+       closed: the clean-clone run of 2026-12-23 started 20:07 UTC, with the
+       model and flow benches added, took 74.8 minutes on 8 cores against
+       60; its runs sum to 368 minutes and the planted dead address reruns
+       the pattern bench at tt after the spec check.
      - CI wall time and the per-bench CPU table
    * - V6
      - A planted dead address line on the pattern bench could aim at a row

@@ -16,7 +16,8 @@ OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "img")
 
 
 def one(pattern):
-    found = sorted(glob.glob(pattern, recursive=True))
+    # the planted faults' copies hold benches of the same names
+    found = sorted(path for path in glob.glob(pattern, recursive=True) if "/faults/" not in path)
     if not found:
         raise SystemExit(f"plots: nothing matches {pattern}")
     return found[0]

@@ -26,37 +26,47 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` (which runs
-`make check`) on commit ecb648b, started 2026-12-23 13:36 UTC with the locked
+`make check`) on commit 7bb637b, started 2026-12-23 20:07 UTC with the locked
 limits beside it. wl_regulator, wl_dac and row_driver ran on their extracted
 layouts (capacitance only), every other cell on its schematic with the wire
 loads of `spice/array.spice` and `spice/macro.spice`. The benches that run
-the search co-simulate lunwl_ctrl.
+the search co-simulate lunwl_ctrl. The model rows come from the timed
+real-number model (model/lunwl_macro.sv) against a transistor read, and the
+flow rows from lunwl_ctrl routed by the kit's OpenROAD flow.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| function_tt, pattern | 512 bits | 512 bits at every corner | all |
-| access | at most 4.0 ns | 2.27 ns | ss_cold |
-| search | at most 64 cycles | 51 cycles | ss_cold, sf_cold |
-| supply_current | at most 500 uA | 404.0 uA | tt |
-| level_margin | 40 to 120 mV | 57.5 mV (greatest 76.0) | sf_cold |
-| step_size | at most 25 mV | 24.01 mV | ss_cold |
-| span_low | at least 0 mV | 33.2 mV | fs_hot |
-| span_high | at least 0 mV | 128.1 mV | sf_cold |
-| headroom | at least 50 mV | 67.9 mV | fs_hot |
-| rsnm | at least 90 mV, mean less 3 sigma | 195.7 mV over 16 samples (smallest sample 207.8) | fs_hot |
-| loop_pm | at least 55 degrees | 57.5 degrees | sf_cold |
-| step_settle | at most 20 ns | 15.2 ns | fs_hot |
-| startup | at most 500 ns | 462.7 ns | fs_hot |
-| upward_settle (own row) | at most 70 ns | 44.5 ns | ss_cold |
-| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | (b) | |
-| levels_headroom (own row) | at least 50 mV, every sample | (b) | |
-| leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot |
-| model_access, logic, flow rows | | not built | |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| function_tt, pattern | 512 bits | 512 bits at every corner | all | transistors |
+| access | at most 4.0 ns | 2.27 ns | ss_cold | transistors |
+| search | at most 64 cycles | 51 cycles | ss_cold | transistors |
+| supply_current | at most 500 uA | 404.0 uA, lunwl_ctrl excluded (a) | tt | transistors |
+| level_margin | 40 to 120 mV | 57.5 mV (greatest 76.0) | sf_cold | transistors |
+| step_size | at most 25 mV | 24.01 mV | ss_cold | transistors |
+| span_low | at least 0 mV | 36.0 mV | fs_hot | transistors |
+| span_high | at least 0 mV | 128.1 mV | sf_cold | transistors |
+| headroom | at least 50 mV | 67.9 mV | fs_hot | transistors |
+| rsnm | at least 90 mV, mean less 3 sigma | 197.9 mV over 16 samples | fs_hot | transistors |
+| loop_pm | at least 55 degrees | 57.5 degrees | sf_cold | transistors |
+| step_settle | at most 20 ns | 15.2 ns | fs_hot | transistors |
+| startup | at most 500 ns | 462.7 ns | fs_hot | transistors |
+| upward_settle (own row) | at most 70 ns | 44.5 ns | ss_cold | transistors |
+| model_access | at most 10 % | 0.89 % | ss_cold | model against transistors |
+| flow_violations | 0 | 0 (b) | | flow |
+| flow_slack_slow | at least 0 ns | 0.371 ns | slow Liberty, 5 % derate | flow |
+| flow_slack_fast | at least 0 ns | 0.125 ns | fast Liberty, 5 % derate | flow |
+| logic_bench, logic_reset | | not built around the model | | |
+| leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot | transistors |
+| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 2.86 mV (c) | sf_cold | transistors |
+| levels_headroom (own row) | at least 50 mV, every sample | 67.9 mV (c) | ss_cold | transistors |
 
-(b) 2.86 mV at sf_cold (2.72 mV at ss_cold) and at least 67.9 mV (ss_cold,
-sample 4), each over 16 samples at ss_cold and sf_cold, from
-`signoff run signoff/lunwl_selftrim_levels.toml` in the same run (SIGNOFF
-PASS, regulator and DAC extracted).
+(a) lunwl_ctrl draws no current in ngspice. The flow reports 3.09 mW for it
+at 100 MHz with OpenSTA's default switching activity, about 2.6 mA at 1.2 V,
+mostly its clock; this stands in `signoff/pending` (logic_power).
+(b) Routing DRC, antennas, the kit's KLayout deck without its global density
+rules, and the slew, capacitance and fanout limits; the 9 density errors of
+a block without fill are printed apart. (c) From `signoff run
+signoff/lunwl_selftrim_levels.toml` in the same run, 16 samples at ss_cold
+and sf_cold.
 
 The three drawn blocks passed DRC (the kit's KLayout deck), LVS and
 extraction in the same run, each with its own row on the block alone,
@@ -68,25 +78,26 @@ extracted:
 | wl_dac | dac_step, largest step of the 16 codes | at most 25 mV | 24.03 mV | ss_cold |
 | row_driver | wl_rise, to 90 % of the code 7 level | at most 0.5 ns | 0.386 ns | ss_cold |
 
-The two planted faults of this project (a dead address line, and the word-line
-driver's drain left off the word line in the row driver's layout) were both
-caught. `.ci/run` passed: SIGNOFF OPEN for the models configuration (only
-rows of signoff/pending open) and SIGNOFF PASS for the other four. The whole
-run took 71.4 minutes and 325 CPU-minutes on 8 cores, which it shared with
-up to five other one-thread simulations for its first 35 minutes and two
-after; the spec check took 46 minutes and the planted dead address 21.
+Three planted faults are run: a dead address line (must fail function_tt),
+the word-line driver's drain left off the word line in the row driver's
+layout (must fail LVS), and the replica column's access device drawn with the
+pull-ups' 3 um length (must fail model_access).
+All three were caught. `.ci/run` passed: SIGNOFF OPEN for the macro's
+configuration (only rows of signoff/pending open) and SIGNOFF PASS for the
+other four. The whole run took 74.8 minutes and 414 CPU-minutes on 8 cores
+with nothing else running: 51 minutes of spec check, then 26 minutes of
+planted faults side by side.
 
 The search chose code 8 at tt, 10 at ss_cold, 6 at ff_hot, 12 at sf_cold and
-4 at fs_hot in the pattern bench, with no flag raised. The minimum writing
-level as the trim bench measures it is 0.863 V at sf_cold and 0.685 V at
-fs_hot. The supply current leaves out lunwl_ctrl, which Icarus simulates
-without current. Rows not met and parts not built stand in
-`signoff/pending`.
+4 at fs_hot in the pattern bench, with no flag raised. Rows not met and parts
+not built stand in `signoff/pending`, which CI prints.
 
 ## Set-up and use
 
 The project needs the IHP SG13G2 PDK under `$PDK_ROOT` (default `/opt/pdk`),
-ngspice 45 with XSPICE and its Icarus shim, xschem, Magic, Icarus Verilog, Python 3
+ngspice 45 with XSPICE and its Icarus shim, xschem, Magic, Icarus Verilog,
+OpenROAD with Yosys and KLayout, OpenROAD-flow-scripts under `$FLOW_HOME` (the
+logic's flow), Python 3
 (standard library only; the datasheet plots use matplotlib, which `make plots`
 installs into a virtual environment under `build/`), the KLayout Python module for `$PYTHON_EXE` (it adds the EXTBlock layer to the drawn resistors and draws the layout pictures) and the `signoff` command. `signoff` is the project's
 sign-off tool and is required: only a last line of `SIGNOFF PASS` from
@@ -101,8 +112,9 @@ Two commands do all set-up on a fresh machine:
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what CI runs) |
 
 `signoff sim signoff/lunwl_selftrim.toml BENCH --corner CORNER` runs one bench
-at one corner while working. A whole `make check` runs about 50 benches and two planted faults on
-8 cores (see the design notes for its time).
+at one corner while working. A whole `make check` runs about 60 bench runs and three planted faults on
+8 cores, the five configurations side by side (see the design notes for its
+time).
 
 ## Layout of the repository
 
@@ -110,7 +122,9 @@ at one corner while working. A whole `make check` runs about 50 benches and two 
 |---|---|
 | `xschem/` | leaf cells, one schematic each, with the reason for each device size |
 | `spice/` | hand-written levels above the leaves: array, column, macro and top |
-| `rtl/` | lunwl_ctrl, the search logic, and its co-simulation wrapper |
+| `rtl/` | lunwl_ctrl, the search logic and field re-run, and its co-simulation wrapper |
+| `model/` | the timed real-number model of lunwl_macro and its Icarus testbench |
+| `flow/` | the OpenROAD flow script of lunwl_ctrl, its configuration and SDC |
 | `benches/` | ngspice decks and the measurement scripts of the command benches |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurements and the logic testbench |
