@@ -49,6 +49,7 @@ xb_addr2 m_addr2 l_m_addr2 vdd vss sg13g2_buf_1
 xb_addr3 m_addr3 l_m_addr3 vdd vss sg13g2_buf_1
 xb_we m_we l_m_we vdd vss sg13g2_buf_1
 xb_en m_en l_m_en vdd vss sg13g2_buf_1
+* the macro reset fans out to the 22 input latches and the output latches of the 16 sense amplifiers, so it gets a 4x buffer
 xb_m_rst_n m_rst_n l_m_rst_n vdd vss sg13g2_buf_4
 
 xmacro clk m_rst_n m_en m_we m_addr0 m_addr1 m_addr2 m_addr3 m_din0 m_din1 m_din2 m_din3 m_din4 m_din5 m_din6 m_din7 m_din8 m_din9 m_din10 m_din11 m_din12 m_din13 m_din14 m_din15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 code0 code1 code2 code3 vref vwl vdd vdda vss lunwl_macro
