@@ -517,22 +517,26 @@ def simulate_model(folder, path, supply, reference):
     for command in (["iverilog", "-g2012", "-o", program, "-s", "lunwl_macro_tb", *sources],
                     ["vvp", "-n", program, f"+model_params={os.path.abspath(path)}", f"+vdd={supply}", f"+vref={reference}",
                      f"+row={READ_ROW}", f"+word={WORD}", f"+trace={os.path.join(folder, 'model_trace.txt')}"]):
-        try:
-            done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=600)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise ModelError(f"{command[0]}: {error}") from None
-        log = done.stdout + done.stderr
-        with open(os.path.join(folder, f"{command[0]}.log"), "w") as handle:
-            handle.write(log)
-        if done.returncode != 0:
-            raise ModelError(f"{command[0]} exit code {done.returncode}: {log.strip()[-300:]}")
+        log, code = icarus(folder, command)
+        if code != 0:
+            raise ModelError(f"{command[0]} exit code {code}: {log.strip()[-300:]}")
     return model_figures(log, MODEL_FIGURES)
 
 
-def main():
-    supply = float(spicerun.environment("SIGNOFF_VDD"))
-    reference = float(spicerun.environment("SIGNOFF_VREF"))
-    folder = spicerun.environment("SIGNOFF_DIR")
+def icarus(folder, command, timeout=600):
+    """An iverilog or vvp command run in folder, its output kept beside it; the output and exit code."""
+    try:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=timeout)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise ModelError(f"{command[0]}: {error}") from None
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{command[0]}.log"), "w") as handle:
+        handle.write(log)
+    return log, done.returncode
+
+
+def block_parameters(folder, supply, reference):
+    """The model's parameters from the block runs at the corner, and the count of write trials."""
     parameters = {}
 
     # levels, word lines and droop
@@ -568,6 +572,14 @@ def main():
         found = spicerun.values(spicerun.run(f"write{count[0]}", spicerun.deck("model write", write_body(level))))
         return spicerun.need(found, "held")[0] < supply / 2
     parameters["w"] = minimum_writing_level(trial, 0.45, supply - 0.05, 0.007)
+    return parameters, count[0]
+
+
+def main():
+    supply = float(spicerun.environment("SIGNOFF_VDD"))
+    reference = float(spicerun.environment("SIGNOFF_VREF"))
+    folder = spicerun.environment("SIGNOFF_DIR")
+    parameters, write_trials = block_parameters(folder, supply, reference)
 
     # the model's search and read, then the transistor read at its code
     found = run_model(folder, parameters, supply, reference)
@@ -599,7 +611,7 @@ def main():
         "transistor_level_mv": 1e3 * vwl,
         "droop_mv": 1e3 * (level - top),
         "w_mv": 1e3 * parameters["w"],
-        "write_trials": count[0],
+        "write_trials": write_trials,
         "cell_current_ua": 1e6 * interpolate(top, parameters["current_level"], parameters["cell_high"]),
         "replica_current_ua": 1e6 * interpolate(top, parameters["current_level"], parameters["replica_high"]),
         "c_bl_ff": 1e15 * parameters["c_bl"],

@@ -188,6 +188,77 @@ once. recal must be low at power-up, since no register can tell a re-run
 from its power-up state, and a user who drops recal during a re-run and then
 resets can lose the row under test.
 
+Timed model
+-----------
+
+model/lunwl_macro.sv is a timed real-number model of the macro for
+simulations of a system around it. It has the macro's ports, with vref, vwl
+and the supplies as ``real``, and is driven by lunwl_ctrl as the macro is.
+An access at code k runs at the level vref (27 + k) / 42 plus the regulator's
+offset at that code, less the droop of one access. On a read the word line
+and the replica word line rise as ramps to that level, the cells' read
+current discharges the bit-line capacitance, and the replica column fires the
+sense amplifiers when its bit line reaches half the supply. dout follows
+after the sense delay at the bit-line split of that moment. A read that has
+not fired by the falling edge of clk leaves dout as it was. A write lands in
+a cell only where the access level reaches that cell's minimum writing level.
+
+The parameters are read from the file named by ``+model_params``, one
+``name index value`` a line, in volts, amperes, farads and seconds. The model
+bench writes it from block simulations at each corner, and the model stops on
+a missing, repeated, unknown or impossible entry.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Entries
+     - Meaning
+   * - offset
+     - 16
+     - level of each code less its ideal tap
+   * - current_level
+     - grid
+     - word-line levels of the read-current tables
+   * - cell_high, cell_mid, replica_high, replica_mid
+     - grid
+     - read current of a data cell and a replica cell with the bit line at
+       bl_high and at bl_mid
+   * - bl_high, bl_mid
+     - 1
+     - bit-line voltages of the two current sweeps
+   * - c_bl, c_rbl
+     - 1
+     - data and replica bit-line capacitance
+   * - front_level
+     - grid
+     - settled levels of the word-line tables
+   * - droop
+     - grid
+     - fall of vwl during one access
+   * - wl_start, wl_rise, rwl_start, rwl_rise
+     - grid
+     - start from the clock edge and 0 to 100 % rise of the word line and
+       the replica word line
+   * - sae_transition, sae_delay
+     - 2
+     - delay from the replica bit line at half supply to sae, against its
+       transition time
+   * - sense_split, sense_rise, sense_fall
+     - 2
+     - delay from sae to dout against the bit-line split, rising and falling
+   * - w
+     - 1
+     - minimum writing level of a cell
+
+``+model_seed=N`` seeds the array's power-up contents (default 1). dout
+powers up unknown and is cleared while rst_n is low. Every cell has two
+minimum writing levels, for taking a 1 and for taking a 0, both w at the
+start. A testbench gives a die's spread or a threshold drift with the task
+``set_minimum_writing_level(row, column, one, zero)``, and
+``access_level(k)`` returns the level of an access at code k. The read is
+integrated in steps of the parameter STEP_NS (1 ps by default).
+
 Results
 -------
 

@@ -503,14 +503,20 @@ Word-line rise at low levels
 Planted faults
 --------------
 
-Two faults of this project are planted in a copy by ``signoff run``.
+Four faults of this project are planted in a copy by ``signoff run``.
 tests/faults/dead_address.patch takes the predecoder's a1 input from a0 in
 spice/macro.spice, so rows whose a1 differs from a0 are never selected, and it
 must fail function_tt (the pattern bench at tt). tests/faults/wl_driver_open.patch
 leaves out the via between the word-line driver's NMOS drain and the word line
 in layout/row_driver.tcl, and it must fail LVS of the row driver.
 ``signoff extract signoff/row_driver.toml row_driver`` on the patched layout
-reported an unmatched net with one NMOS drain.
+reported an unmatched net with one NMOS drain. tests/faults/replica_long.patch
+draws the replica column's access device with the pull-ups' 3 um length, which
+slows the replica bit line and moves the model's sense delay, and it must fail
+model_access. tests/faults/one_guard_step.patch makes lunwl_ctrl keep one
+guard step above the lowest writing code in place of two, and it must fail
+logic_bench. In a patched copy the logic bench at tt counted 2247 failures
+(``signoff sim logic --corner tt``, 2026-12-24 01:37 UTC).
 
 Benches and run time
 --------------------
@@ -745,6 +751,34 @@ Sense delay measured before wl_en rose
    at 0.82 ns, so the fast ramp's trip delay came out above the slow one's.
    The ramp now starts 2 ns after the edge, and the bench stops if wl_en
    was not up 0.2 ns before each crossing.
+
+Run time of the model in Icarus
+   The logic bench first ran the model with a 10 ps read step and took 7.4
+   minutes of vvp for the 22 search cases and 12 re-run cases, most of it
+   in the three reset cases with 140 resets each. Each step looked up the
+   read current four times by a linear search of the 61-point tables. The
+   lookup is now a bisection, the word lines' ramp figures are taken once a
+   read, and the logic bench integrates the read in 50 ps steps, which
+   brought vvp to 56 s with the parameters of the model bench at tt. The
+   model bench keeps its 1 ps step, and its figures at tt were the same to
+   the last printed digit before and after the change (``signoff sim model
+   --corner tt``, started 2026-12-24 01:19 and 01:37 UTC).
+
+Output latches of the model at power-up
+   The model's dout started at zero, so the reset test could not see an
+   output latch that reset fails to clear. It now powers up unknown and is
+   cleared while rst_n is low, and the logic bench counts dout and vwl with
+   lunwl_ctrl's outputs after every falling edge. A scratch copy of the
+   model whose reset left dout alone gave unknown outputs from the first
+   clock on (vvp of one search and one re-run case, 2026-12-24 01:50 UTC).
+
+Slow reads on the model
+   Two search cases of tests/cases/ctrl_cases.txt deliver reads after the
+   falling edge of their own cycle, to check that lunwl_ctrl samples a read
+   at the end of the following write. The model's sense amplifiers fire
+   within the high phase or not at all, so these two run on the behavioural
+   array of the unit tests alone, and the logic bench prints them as
+   behavioural_only.
 
 Global density rules in the flow
    The kit's KLayout deck checks metal and active density over the whole

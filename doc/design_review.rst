@@ -57,8 +57,9 @@ two more cases (R1 and R2).
      - A fifth probe tests code 15 when the first four fail. cal_clip is
        set when c + 2 exceeds 15. The cell is sized so that the minimum
        writing level lies inside codes 1 to 12.
-     - logic testbench cases (never writes, only 15 writes, c = 14), trim
-       bench at sf_cold
+     - logic testbench cases (never writes, only 15 writes, c = 14), run
+       on the behavioural array in the unit tests and on the model in the
+       logic bench (logic_bench row), trim bench at sf_cold
    * - DR6
      - The chosen level follows the worst of the monitor row's 32 half
        cells while the array needs the worst of 512. The gap averages
@@ -73,7 +74,8 @@ two more cases (R1 and R2).
      - medium
      - rst_n clears the output latches in the sense amplifiers and every
        register of lunwl_ctrl.
-     - logic testbench (unknown outputs), pattern bench (dout_release_ones)
+     - logic bench around the model (logic_reset row, lunwl_ctrl's outputs
+       and the model's dout and vwl), pattern bench (dout_release_ones)
    * - DR8
      - At fs_hot the minimum writing level lies below code 0, and at
        sf_cold above code 12. The level follows the supply and the
@@ -288,8 +290,9 @@ their runs, which are described in the design notes.
        low then. With recal low, a lockstep run against the start-up-only
        lunwl_ctrl over 42,852 falling edges and 400 random resets gave no
        output difference.
-     - testbench of lunwl_ctrl (make test): rst_n falling at each of 140
-       half-cycles of a re-run, pulses of 300, 4 and 2 ns, every row
+     - testbench of lunwl_ctrl, on the behavioural array (make test) and
+       on the model (logic bench, logic_bench row): rst_n falling at each of
+       140 half-cycles of a re-run, pulses of 300, 4 and 2 ns, every row
        checked afterwards, none lost
    * - P4
      - A user read of row 3 launched with recal high: dout holds row 3's
@@ -299,8 +302,9 @@ their runs, which are described in the design notes.
      - Before ready rises, lunwl_ctrl reads once more the row of the
        user's last read. The datasheet says that dout follows the re-run
        while ready is low.
-     - testbench of lunwl_ctrl: dout after every re-run equals the user's
-       last read
+     - testbench of lunwl_ctrl, on the behavioural array and on the model
+       (logic_bench row): dout after every re-run equals the user's last
+       read
    * - P5
      - A model compared with a transistor read at the code the search chose
        needs the transistor search in the same run, 4 to 7 CPU-minutes

@@ -35,6 +35,11 @@ module lunwl_macro #(
 
   logic [15:0] memory [16];
 
+  // minimum writing level of each cell for taking a 1 and for taking a 0, one
+  // half cell each; W unless a testbench gives a die's spread or drift
+  real w_one  [256];
+  real w_zero [256];
+
   // state of the last access, for the testbench
   real level, top, wl, rwl, bl, rbl, split;
   real t_trip, t_sae;
@@ -120,12 +125,19 @@ module lunwl_macro #(
       $fatal(1, "lunwl_macro: %0s holds an impossible value", path);
   endtask
 
-  // y against x, linear between the points and extended past the ends
+  // y against x, linear between the points and extended past the ends; the
+  // segment is the first whose upper end is at or above x, found by bisection
   function automatic real interpolate(input real x, input int xs, input int ys, input int count);
-    int i;
+    int i, last, middle;
     i = 0;
-    while (i < count - 2 && x > tables[xs][i + 1])
-      i++;
+    last = count - 2;
+    while (i < last) begin
+      middle = (i + last) / 2;
+      if (x > tables[xs][middle + 1])
+        i = middle + 1;
+      else
+        last = middle;
+    end
     return tables[ys][i] + (tables[ys][i + 1] - tables[ys][i]) * (x - tables[xs][i]) / (tables[xs][i + 1] - tables[xs][i]);
   endfunction
 
@@ -163,6 +175,18 @@ module lunwl_macro #(
     return vref * (TAP_OFFSET + k) / TAPS + tables[OFFSET][k];
   endfunction
 
+  // word-line level of an access at code k, after the droop
+  function automatic real access_level(input logic [3:0] k);
+    real settled;
+    settled = code_level(k);
+    return settled - front(settled, DROOP);
+  endfunction
+
+  task automatic set_minimum_writing_level(input int row, input int column, input real one, input real zero);
+    w_one[16 * row + column]  = one;
+    w_zero[16 * row + column] = zero;
+  endtask
+
   initial begin
     string path;
     int    seed;
@@ -170,6 +194,10 @@ module lunwl_macro #(
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "lunwl_macro: no +model_params=FILE");
     load(path);
+    foreach (w_one[i]) begin
+      w_one[i]  = tables[W][0];
+      w_zero[i] = tables[W][0];
+    end
 
     // seeded power-up state of the array
     if (!$value$plusargs("model_seed=%d", seed))
@@ -178,8 +206,9 @@ module lunwl_macro #(
       memory[row] = $random(seed);
   end
 
+  // the output latches power up unknown and are cleared by rst_n
   initial begin
-    dout = 16'h0000;
+    dout = 16'hxxxx;
     wl   = 0.0;
     rwl  = 0.0;
   end
@@ -188,8 +217,9 @@ module lunwl_macro #(
     if (!(wl > 0.0))
       vwl = code_level(code);
 
-  always @(negedge rst_n)
-    dout <= 16'h0000;
+  always @(rst_n)
+    if (rst_n === 1'b0)
+      dout <= 16'h0000;
 
   // access, from the latches that close at the rising edge
   always @(posedge clk) begin : access
@@ -197,6 +227,7 @@ module lunwl_macro #(
     logic [3:0]  row;
     logic [15:0] data;
     real         t, transition;
+    real         wl_start, wl_rise, rwl_start, rwl_rise;
     bit          tripped;
 
     read  = rst_n && en && !we;
@@ -206,12 +237,14 @@ module lunwl_macro #(
 
     if (read || write) begin
       level = code_level(code);
-      top   = level - front(level, DROOP);
+      top   = access_level(code);
       vwl   = top;
 
       // a write lands only where the word line reaches the cell's minimum writing level
-      if (write && top >= tables[W][0])
-        memory[row] = data;
+      if (write)
+        for (int i = 0; i < 16; i++)
+          if (data[i] != memory[row][i] && top >= (data[i] ? w_one[16 * row + i] : w_zero[16 * row + i]))
+            memory[row][i] = data[i];
     end
 
     if (read) begin
@@ -221,13 +254,18 @@ module lunwl_macro #(
       tripped = 1'b0;
       t_sae   = 0.0;
 
+      wl_start  = 1e9 * front(level, WL_START);
+      wl_rise   = 1e9 * front(level, WL_RISE);
+      rwl_start = 1e9 * front(level, RWL_START);
+      rwl_rise  = 1e9 * front(level, RWL_RISE);
+
       // word lines rise; the replica bit line falls to the trip at half supply, and the
       // data bit line goes on falling until sae
       while (clk && (!tripped || t < t_sae)) begin
         #(STEP_NS);
         t   = t + STEP_NS;
-        wl  = ramp(t, 1e9 * front(level, WL_START), 1e9 * front(level, WL_RISE), top);
-        rwl = ramp(t, 1e9 * front(level, RWL_START), 1e9 * front(level, RWL_RISE), top);
+        wl  = ramp(t, wl_start, wl_rise, top);
+        rwl = ramp(t, rwl_start, rwl_rise, top);
         bl  = bl - 1e-9 * STEP_NS * read_current(wl, bl, 1'b0) / tables[C_BL][0];
         rbl = rbl - 1e-9 * STEP_NS * REPLICA_CELLS * read_current(rwl, rbl, 1'b1) / tables[C_RBL][0];
         if (!tripped && rbl <= vdd / 2) begin

@@ -67,15 +67,10 @@ module lunwl_ctrl_tb;
     $display("FAIL %s: %s", name, message);
   endtask
 
-  // behavioural macro, 16 x 16, writes a row only at a code at or above its
-  // threshold; lunwl_ctrl's m_rst_n stands for the macro's reset
+  // threshold code of each row, and what a write below it does
   int          limit [16];
-  logic [15:0] array [16];
   logic [15:0] original [16];
-  logic [15:0] read_word;
-  real         read_delay;
   int          late_reads;
-  logic        read_pending;
 
   function automatic logic [15:0] written(input logic [15:0] held, input logic [15:0] data, input int row);
     if (code >= limit[row])
@@ -92,6 +87,62 @@ module lunwl_ctrl_tb;
   function automatic real delay_at(input logic [3:0] level);
     return (level < slow_below) ? slow_ns : 2.0;
   endfunction
+
+`ifdef MACRO_MODEL
+  // the timed model of the macro, with the supplies and reference of the
+  // parameters' corner; a 50 ps step is ample for the logic
+  real vref = 1.0;
+  real vdd  = 1.2;
+  real vss  = 0.0;
+  real vwl;
+  int  behavioural_only = 0;
+
+  lunwl_macro #(.STEP_NS(0.05)) macro (
+    .clk, .rst_n (m_rst_n), .en (m_en), .we (m_we), .addr (m_addr), .din (m_din), .dout (m_dout),
+    .code, .vref, .vwl, .vdd, .vdda (vdd), .vss
+  );
+
+  `define CELLS macro.memory
+
+  // Each half cell's minimum writing level lies halfway between the access
+  // levels of the codes on either side of its row's threshold. A write below
+  // the threshold then lands only in the half cells that the case leaves
+  // weak, as on a die whose cells are mismatched.
+  function automatic real threshold_level(input int threshold);
+    if (threshold <= 0)
+      return macro.access_level(4'd0) - 0.05;
+    if (threshold >= 16)
+      return macro.access_level(4'd15) + 0.05;
+    return (macro.access_level(4'(threshold - 1)) + macro.access_level(4'(threshold))) / 2.0;
+  endfunction
+
+  task automatic apply_limits();
+    real level;
+    real any;
+
+    any = threshold_level(0);
+    for (int row = 0; row < 16; row++) begin
+      level = threshold_level(limit[row]);
+      for (int column = 0; column < 16; column++)
+        if (below == "rise_only" || (below == "even_rise_only" && column % 2 == 0))
+          macro.set_minimum_writing_level(row, column, any, level);
+        else if (below == "fall_only")
+          macro.set_minimum_writing_level(row, column, level, any);
+        else if (below == "even_rise_only")
+          macro.set_minimum_writing_level(row, column, any, any);
+        else
+          macro.set_minimum_writing_level(row, column, level, level);
+    end
+  endtask
+`else
+  // behavioural macro, 16 x 16, writes a row only at a code at or above its
+  // threshold; lunwl_ctrl's m_rst_n stands for the macro's reset
+  logic [15:0] array [16];
+  logic [15:0] read_word;
+  real         read_delay;
+  logic        read_pending;
+
+  `define CELLS array
 
   always @(posedge clk or negedge m_rst_n) begin
     if (!m_rst_n) begin
@@ -114,6 +165,7 @@ module lunwl_ctrl_tb;
   always @(negedge clk)
     if (m_rst_n && read_pending && m_dout !== read_word)
       late_reads++;
+`endif
 
   // search accesses, settled code, recorded in order
   localparam int ACCESS_LIMIT = 80;
@@ -168,6 +220,13 @@ module lunwl_ctrl_tb;
                      where, $realtime, m_rst_n, m_en, m_we, m_addr, m_din, code, ready, cal_fail, cal_clip,
                      cal_floor));
     end
+`ifdef MACRO_MODEL
+    // the model's outputs too; a real is unknown as NaN
+    if ((^m_dout) === 1'bx || vwl != vwl) begin
+      unknown_outputs++;
+      fail($sformatf("unknown model output %s at %0t: dout=%b vwl=%f", where, $realtime, m_dout, vwl));
+    end
+`endif
   endtask
 
   always @(negedge clk)
@@ -230,9 +289,9 @@ module lunwl_ctrl_tb;
     #0.5;
     check_known("during reset");
     if (m_rst_n !== 1'b0 || m_en !== 1'b0 || code !== 4'd15 || ready !== 1'b0
-        || {cal_fail, cal_clip, cal_floor} !== 3'b000)
-      fail($sformatf("reset state m_rst_n=%b m_en=%b code=%0d ready=%b flags=%b%b%b",
-                     m_rst_n, m_en, code, ready, cal_fail, cal_clip, cal_floor));
+        || {cal_fail, cal_clip, cal_floor} !== 3'b000 || m_dout !== 16'h0000)
+      fail($sformatf("reset state m_rst_n=%b m_en=%b code=%0d ready=%b flags=%b%b%b dout=%h",
+                     m_rst_n, m_en, code, ready, cal_fail, cal_clip, cal_floor, m_dout));
     if (dut.saved !== 16'h0000)
       fail("saved-data register not cleared by reset");
     repeat (2) @(negedge clk);
@@ -257,11 +316,14 @@ module lunwl_ctrl_tb;
     code_changed  = 0.0;
     junk_mode     = cases % 2;
     for (int row = 0; row < 16; row++) begin
-      array[row] = 16'($random(seed));
+      `CELLS[row] = 16'($random(seed));
       limit[row] = threshold;
     end
+`ifdef MACRO_MODEL
+    apply_limits();
+`endif
     if (monitor != "random")
-      array[MONITOR_ROW] = monitor.atohex();
+      `CELLS[MONITOR_ROW] = monitor.atohex();
 
     assert_reset();
     code_before = 4'd15;
@@ -277,7 +339,7 @@ module lunwl_ctrl_tb;
     end
 
     for (int row = 0; row < 16; row++)
-      original[row] = array[row];
+      original[row] = `CELLS[row];
     accesses  = 0;
     recording = 1'b1;
     release_reset();
@@ -311,21 +373,21 @@ module lunwl_ctrl_tb;
     // monitor row restored, other rows untouched
     @(posedge clk);
     for (int row = 0; row < 16; row++)
-      if (array[row] !== original[row])
-        fail($sformatf("row %0d holds %h, held %h before the search", row, array[row], original[row]));
+      if (`CELLS[row] !== original[row])
+        fail($sformatf("row %0d holds %h, held %h before the search", row, `CELLS[row], original[row]));
 
     // user write then read of row 3, registered at a falling edge and
     // accessed at the following rising edge
-    word = 16'($random(seed)) ^ array[3] ^ m_dout;
-    if (word == array[3] || word == m_dout)
+    word = 16'($random(seed)) ^ `CELLS[3] ^ m_dout;
+    if (word == `CELLS[3] || word == m_dout)
       word = ~word;
-    expect_word = (code >= threshold) ? word : array[3];
+    expect_word = (code >= threshold) ? word : `CELLS[3];
     {en, we, addr, din} = {1'b1, 1'b1, 4'd3, word};
     @(posedge clk);
     {en, we, addr, din} = {1'b1, 1'b0, 4'd3, 16'h0000};
     #0.1;
-    if (array[3] !== expect_word)
-      fail($sformatf("user write left row 3 at %h, expected %h", array[3], expect_word));
+    if (`CELLS[3] !== expect_word)
+      fail($sformatf("user write left row 3 at %h, expected %h", `CELLS[3], expect_word));
     @(negedge clk);
     #0.1;
     if (m_dout === expect_word)
@@ -393,6 +455,9 @@ module lunwl_ctrl_tb;
   task automatic set_limits(input string text);
     for (int row = 0; row < 16; row++)
       limit[row] = limit_of(text, row);
+`ifdef MACRO_MODEL
+    apply_limits();
+`endif
   endtask
 
   task automatic check_table(input string where);
@@ -413,9 +478,9 @@ module lunwl_ctrl_tb;
   // every row holds what the user last wrote there
   task automatic check_rows(input string where);
     for (int row = 0; row < 16; row++)
-      if (array[row] !== user_rows[row]) begin
+      if (`CELLS[row] !== user_rows[row]) begin
         lost_rows++;
-        fail($sformatf("%s: row %0d holds %h, the user wrote %h", where, row, array[row], user_rows[row]));
+        fail($sformatf("%s: row %0d holds %h, the user wrote %h", where, row, `CELLS[row], user_rows[row]));
       end
   endtask
 
@@ -466,8 +531,8 @@ module lunwl_ctrl_tb;
     code_before = 4'd15;
     set_limits(text);
     for (int row = 0; row < 16; row++) begin
-      array[row]     = 16'($random(seed));
-      user_rows[row] = array[row];
+      `CELLS[row]     = 16'($random(seed));
+      user_rows[row] = `CELLS[row];
     end
     release_reset();
     wait_ready("start-up");
@@ -679,6 +744,10 @@ module lunwl_ctrl_tb;
     int    line_number;
 
     {en, we, addr, din} = 'x;
+`ifdef MACRO_MODEL
+    if (!$value$plusargs("vdd=%f", vdd) || !$value$plusargs("vref=%f", vref))
+      $fatal(1, "lunwl_ctrl_tb: the model needs +vdd and +vref");
+`endif
     power_up();
 
     if (!$value$plusargs("cases=%s", path))
@@ -705,6 +774,16 @@ module lunwl_ctrl_tb;
           fail("garbled case line");
           continue;
         end
+`ifdef MACRO_MODEL
+        // The model's sense amplifiers fire within the clock's high phase or
+        // not at all, so a read that ends after the falling edge is made by
+        // the behavioural array alone.
+        if (slow_below > 0) begin
+          behavioural_only++;
+          $display("case %s: behavioural array only", name);
+          continue;
+        end
+`endif
         cases++;
         run_case();
       end
@@ -725,6 +804,9 @@ module lunwl_ctrl_tb;
     end
 
     $display("cases = %0d", cases);
+`ifdef MACRO_MODEL
+    $display("behavioural_only = %0d", behavioural_only);
+`endif
     $display("rerun_cases = %0d", rerun_cases);
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("failures = %0d", failures);
