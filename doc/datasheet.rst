@@ -262,68 +262,192 @@ integrated in steps of the parameter STEP_NS (1 ps by default).
 Results
 -------
 
+Every figure below comes from the clean-clone sign-off run of 2026-12-24
+started 01:44 UTC (commit 56a9a8e). wl_regulator, wl_dac and row_driver ran
+on their extracted layouts (capacitance only), every other cell on its
+schematic with the wire loads of spice/array.spice and spice/macro.spice.
+The rows of the first table are transistor figures at the five corners of
+the specification, except the last, which compares the timed model with a
+transistor read at the code that the model's own search chose.
+
 .. list-table::
    :header-rows: 1
 
    * - Row
      - Limit
-     - Worst figure
-     - Where
-   * - read access
-     - 4.0 ns
-     - 2.27 ns
-     - ss_cold
-   * - search
-     - 64 cycles
-     - 51 cycles
-     - ss_cold, sf_cold
-   * - supply current, alternating reads and writes at 100 MHz
-     - 500 uA
-     - 404.0 uA, lunwl_ctrl excluded
      - tt
-   * - chosen level above the minimum writing level
-     - 40 to 120 mV
-     - 57.5 mV (greatest 76.0 mV)
+     - ss_cold
+     - ff_hot
      - sf_cold
+     - fs_hot
+   * - bits written and read back
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512
+     - 512
+   * - code chosen by the search
+     - 
+     - 8
+     - 10
+     - 6
+     - 12
+     - 4
+   * - read access (ns)
+     - at most 4.0
+     - 1.48
+     - 2.27
+     - 1.10
+     - 1.16
+     - 1.92
+   * - search (cycles after reset)
+     - at most 64
+     - 48
+     - 51
+     - 48
+     - 51
+     - 48
+   * - supply current, reads and writes at 100 MHz (uA)
+     - at most 500
+     - 404.0
+     - 
+     - 
+     - 
+     - 
+   * - chosen level above the minimum writing level (mV)
+     - 40 to 120
+     - 62.9
+     - 76.0
+     - 61.9
+     - 57.5
+     - 60.0
+   * - largest step between codes (mV)
+     - at most 25
+     - 23.77
+     - 24.01
+     - 23.51
+     - 23.54
+     - 24.00
+   * - minimum writing level above code 0 (mV)
+     - at least 0
+     - 127.2
+     - 164.1
+     - 79.1
+     - 224.9
+     - 36.0
+   * - code 15 above the minimum writing level (mV)
+     - at least 0
+     - 229.3
+     - 196.0
+     - 273.5
+     - 128.1
+     - 324.0
+   * - supply above code 15 (mV)
+     - at least 50
+     - 198.4
+     - 69.7
+     - 325.7
+     - 328.9
+     - 67.9
+   * - regulator phase margin (degrees)
+     - at least 55
+     - 61.8
+     - 62.5
+     - 59.3
+     - 57.5
+     - 57.9
+   * - regulator settling after a one-code step (ns)
+     - at most 20
+     - 11.1
+     - 11.5
+     - 10.9
+     - 7.9
+     - 15.2
+   * - regulator start-up after the supply ramp (ns)
+     - at most 500
+     - 231.2
+     - 194.6
+     - 229.7
+     - 200.7
+     - 462.7
+   * - regulator within 2 mV after four codes up (ns)
+     - at most 70
+     - 21.2
+     - 44.5
+     - 27.7
+     - 28.1
+     - 36.3
+   * - model read access against the transistors (%)
+     - at most 10
+     - 0.40
+     - 0.89
+     - 0.19
+     - 0.25
+     - 0.50
+
+Some rows are taken at one corner or from one run of their own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+     - Source
    * - read SNM at the chosen level, mean less 3 sigma
-     - 90 mV
+     - at least 90 mV
      - 197.9 mV over 16 samples
      - fs_hot
-   * - model read access against the transistors
-     - 10 %
-     - 0.89 %
-     - ss_cold
-   * - regulator phase margin
-     - 55 degrees
-     - 57.5 degrees
-     - sf_cold
-   * - regulator settling after a one-code step
-     - 20 ns
-     - 15.2 ns
-     - fs_hot
-   * - regulator start-up after the supply ramp
-     - 500 ns
-     - 462.7 ns
-     - fs_hot
-   * - regulator input offset, one sigma
-     - 5 mV
+     - transistors
+   * - regulator input offset, one sigma of 16 samples
+     - at most 5 mV
      - 2.86 mV
      - sf_cold
+     - transistors
+   * - supply above code 15, every sample
+     - at least 50 mV
+     - 67.9 mV
+     - ss_cold
+     - transistors
+   * - failures of the logic bench
+     - 0
+     - 0
+     - tt parameters
+     - lunwl_ctrl around the model
+   * - outputs unknown after reset
+     - 0
+     - 0
+     - tt parameters
+     - lunwl_ctrl around the model
+   * - routing and design-rule violations of lunwl_ctrl
+     - 0
+     - 0
+     - routed block
+     - OpenROAD flow
+   * - worst slack of lunwl_ctrl, 5 % derate
+     - at least 0 ns
+     - 0.371 ns slow, 0.125 ns fast
+     - slow and fast Liberty
+     - OpenROAD flow
    * - standby leakage a bit
      - 200 pA (stretch)
      - 6087 pA, missed
      - ff_hot
+     - transistors
 
-The figures come from the clean-clone sign-off run of 2026-12-23 started
-20:07 UTC (commit 7bb637b), with wl_regulator, wl_dac and row_driver
-extracted from their layouts and every other cell from its schematic, save
-the model row, which compares the timed real-number model with a transistor
-read at the code that the model's own search chose. The chosen codes were 8
-(tt), 10 (ss_cold), 6 (ff_hot), 12 (sf_cold) and 4 (fs_hot). The supply
-current leaves out lunwl_ctrl, which the flow puts at 3.09 mW at 100 MHz with
-its default switching activity. The start-up of the regulator at ff, 85 C and
-1.08 V, a crossing of the ranges that the five corners leave out, takes
-573.5 ns on the schematic and is not yet within the 500 ns.
+The offset and the headroom under mismatch come from the levels
+configuration of the same run. The logic bench runs lunwl_ctrl around the
+model in Icarus, with the model's parameters from block runs at tt made in
+that bench, through 22 search cases, 12 field re-run cases with seeded user
+traffic, resets at every half cycle of a re-run and recal during a user
+access. Two further search cases, whose reads end after the falling edge,
+run on a behavioural array in the unit tests. The supply current leaves out
+lunwl_ctrl, which the flow puts at 3.09 mW at 100 MHz with its default
+switching activity. The start-up of the regulator at ff, 85 C and 1.08 V, a
+crossing of the ranges that the five corners leave out, takes 573.5 ns on
+the schematic and is not yet within the 500 ns.
 
 .. figure:: img/search_tt.png
 

@@ -540,45 +540,47 @@ Simulation rate
    UTC).
 
 CPU time of each bench
-   The clean-clone sign-off of 2026-12-23 started 20:07 UTC (commit
-   7bb637b, the three drawn blocks extracted, nothing else running on the
+   The clean-clone sign-off of 2026-12-24 started 01:44 UTC (commit
+   56a9a8e, the three drawn blocks extracted, nothing else running on the
    8 cores) gave the minutes below, each the time from the first to the last
    file of a one-thread run, summed over the bench's runs (``python3
    benches/record.py --minutes build/signoff/lunwl_selftrim``; the flow
-   bench runs two threads). The run of 13:36 UTC, loaded by other
-   simulations for its first 35 minutes and before the idle rows of the
-   monitor slice were merged, is given beside it.
+   bench runs two threads). The run of 2026-12-23 started 20:07 UTC (commit
+   7bb637b, before the logic bench) is given beside it.
 
    ========= ===== ================== ==================
-   Bench     Runs  Minutes, 20:07 UTC Minutes, 13:36 UTC
+   Bench     Runs  Minutes, 01:44 UTC Minutes, 20:07 UTC
    ========= ===== ================== ==================
-   pattern   5     150.7              161.1
-   rsnm      16    102.4              106.3
-   trim      5     64.6               83.9
-   model     5     17.3               not built
-   step      5     16.3               11.9
-   startup   5     6.1                4.5
-   flow      1     5.9                not built
-   standby   1     4.2                3.2
-   loop      5     0.5                0.4
-   total     48    368.1              371.3
+   pattern   5     133.1              150.7
+   rsnm      16    88.1               102.4
+   trim      5     58.1               64.6
+   model     5     16.0               17.3
+   step      5     13.6               16.3
+   flow      1     5.6                5.9
+   startup   5     5.4                6.1
+   standby   1     4.0                4.2
+   logic     1     2.5                not built
+   loop      5     0.4                0.5
+   total     49    326.7              368.1
    ========= ===== ================== ==================
 
-   With eight runs side by side a run takes longer than alone: the trim
-   search at tt took 5.9 minutes alone and a rsnm search at fs_hot 6.4
-   minutes on average here. The spec check took 51 minutes and the planted
-   faults, which run side by side after it, 26 minutes (the dead
-   address's pattern run at tt sets it). The whole ``.ci/run`` took 74.8
-   minutes against the aim of 60, so this stands in signoff/pending. Three
-   attempts were made: the trim search moved to the monitor slice with fewer
+   The planted faults then took 23.0 minutes (dead address, the pattern
+   bench at tt), 14.9 (replica length, the model bench at five corners)
+   and 2.3 (one guard step, the logic bench), side by side. With eight
+   runs side by side a run takes longer than alone: the trim search at tt
+   took 5.9 minutes alone. The same benches at the same corners took 12 %
+   less CPU time in the later run, although no deck of theirs changed and
+   every figure came out the same; the cause was not looked into. The spec
+   check took 44 minutes and the faults 23, and the whole ``.ci/run`` took
+   67.2 minutes against the aim of 60, so this stands in signoff/pending.
+   Three attempts were made: the trim search moved to the monitor slice with fewer
    write trials (V5), KLU with a 2 ns step limit (solver and step limit,
    below), and the idle rows of the slice merged with the five
    configurations signed off side by side (idle rows of the monitor slice
-   merged, below). The model and flow benches came in with the last, and
-   the sum of the runs (368 minutes over 8 cores) with the 20-minute
-   pattern run of the dead-address fault after it already sets about 66
-   minutes. The pattern deck at five corners, the 16 rsnm searches (both
-   locked) and that fault are what is left.
+   merged, below). The sum of the runs over 8 cores with the pattern run of
+   the dead-address fault after it sets about 64 minutes. The pattern deck
+   at five corners, the 16 rsnm searches (both locked) and that fault are
+   what is left.
 
 Solver and step limit
    Of the 268 s that the first 800 ns of the pattern deck took at tt (a copy
@@ -770,7 +772,7 @@ Output latches of the model at power-up
    cleared while rst_n is low, and the logic bench counts dout and vwl with
    lunwl_ctrl's outputs after every falling edge. A scratch copy of the
    model whose reset left dout alone gave unknown outputs from the first
-   clock on (vvp of one search and one re-run case, 2026-12-24 01:50 UTC).
+   clock on (vvp of one search and one re-run case, 2026-12-24 01:44 UTC).
 
 Slow reads on the model
    Two search cases of tests/cases/ctrl_cases.txt deliver reads after the

@@ -230,9 +230,9 @@ their runs, which are described in the design notes.
        notes from one whole run. The idle rows of the monitor slice are
        merged by parity (trim search 5.9 against 8.2 minutes at tt, same
        figures) and the five configurations sign off side by side. Not
-       closed: the clean-clone run of 2026-12-23 started 20:07 UTC, with the
-       model and flow benches added, took 74.8 minutes on 8 cores against
-       60; its runs sum to 368 minutes and the planted dead address reruns
+       closed: the clean-clone run of 2026-12-24 started 01:44 UTC, with the
+       model, logic and flow benches, took 67.2 minutes on 8 cores against
+       60; its runs sum to 327 minutes and the planted dead address reruns
        the pattern bench at tt after the spec check.
      - CI wall time and the per-bench CPU table
    * - V6

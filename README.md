@@ -26,13 +26,14 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` (which runs
-`make check`) on commit 7bb637b, started 2026-12-23 20:07 UTC with the locked
+`make check`) on commit 56a9a8e, started 2026-12-24 01:44 UTC with the locked
 limits beside it. wl_regulator, wl_dac and row_driver ran on their extracted
 layouts (capacitance only), every other cell on its schematic with the wire
 loads of `spice/array.spice` and `spice/macro.spice`. The benches that run
-the search co-simulate lunwl_ctrl. The model rows come from the timed
-real-number model (model/lunwl_macro.sv) against a transistor read, and the
-flow rows from lunwl_ctrl routed by the kit's OpenROAD flow.
+the search co-simulate lunwl_ctrl. The model row comes from the timed
+real-number model (model/lunwl_macro.sv) against a transistor read, the logic
+rows from lunwl_ctrl around that model in Icarus, and the flow rows from
+lunwl_ctrl routed by the kit's OpenROAD flow.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -54,7 +55,8 @@ flow rows from lunwl_ctrl routed by the kit's OpenROAD flow.
 | flow_violations | 0 | 0 (b) | | flow |
 | flow_slack_slow | at least 0 ns | 0.371 ns | slow Liberty, 5 % derate | flow |
 | flow_slack_fast | at least 0 ns | 0.125 ns | fast Liberty, 5 % derate | flow |
-| logic_bench, logic_reset | | not built around the model | | |
+| logic_bench | 0 failures | 0 (d) | tt parameters | logic around the model |
+| logic_reset | 0 unknown outputs | 0 | tt parameters | logic around the model |
 | leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot | transistors |
 | levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 2.86 mV (c) | sf_cold | transistors |
 | levels_headroom (own row) | at least 50 mV, every sample | 67.9 mV (c) | ss_cold | transistors |
@@ -66,7 +68,10 @@ mostly its clock; this stands in `signoff/pending` (logic_power).
 rules, and the slew, capacitance and fanout limits; the 9 density errors of
 a block without fill are printed apart. (c) From `signoff run
 signoff/lunwl_selftrim_levels.toml` in the same run, 16 samples at ss_cold
-and sf_cold.
+and sf_cold. (d) 22 search cases and 12 field re-run cases of `tests/cases`,
+the model's parameters from block runs at tt in the same bench; the two
+search cases whose reads end after the falling edge run on the behavioural
+array of the unit tests alone.
 
 The three drawn blocks passed DRC (the kit's KLayout deck), LVS and
 extraction in the same run, each with its own row on the block alone,
@@ -78,15 +83,18 @@ extracted:
 | wl_dac | dac_step, largest step of the 16 codes | at most 25 mV | 24.03 mV | ss_cold |
 | row_driver | wl_rise, to 90 % of the code 7 level | at most 0.5 ns | 0.386 ns | ss_cold |
 
-Three planted faults are run: a dead address line (must fail function_tt),
+Four planted faults are run: a dead address line (must fail function_tt),
 the word-line driver's drain left off the word line in the row driver's
-layout (must fail LVS), and the replica column's access device drawn with the
-pull-ups' 3 um length (must fail model_access).
-All three were caught. `.ci/run` passed: SIGNOFF OPEN for the macro's
-configuration (only rows of signoff/pending open) and SIGNOFF PASS for the
-other four. The whole run took 74.8 minutes and 414 CPU-minutes on 8 cores
-with nothing else running: 51 minutes of spec check, then 26 minutes of
-planted faults side by side.
+layout (must fail LVS), the replica column's access device drawn with the
+pull-ups' 3 um length (must fail model_access), and lunwl_ctrl keeping one
+guard step in place of two (must fail logic_bench). All four were caught.
+`.ci/run` passed with SIGNOFF PASS for all five configurations. The stretch
+row is printed as missed and gates nothing, and the rows of `signoff/pending`
+are the project's own open items (records, crossings of the ranges, CI time
+and the logic's power), which signoff does not judge. The whole run took 67.2 minutes
+on 8 cores with nothing else running: 44 minutes of spec check (its runs sum
+to 327 CPU-minutes), then 23 minutes of planted faults side by side, set by
+the dead address's pattern run at tt.
 
 The search chose code 8 at tt, 10 at ss_cold, 6 at ff_hot, 12 at sf_cold and
 4 at fs_hot in the pattern bench, with no flag raised. Rows not met and parts
@@ -112,7 +120,7 @@ Two commands do all set-up on a fresh machine:
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what CI runs) |
 
 `signoff sim signoff/lunwl_selftrim.toml BENCH --corner CORNER` runs one bench
-at one corner while working. A whole `make check` runs about 60 bench runs and three planted faults on
+at one corner while working. A whole `make check` runs about 60 bench runs and four planted faults on
 8 cores, the five configurations side by side (see the design notes for its
 time).
 
