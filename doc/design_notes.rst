@@ -516,7 +516,8 @@ slows the replica bit line and moves the model's sense delay, and it must fail
 model_access. tests/faults/one_guard_step.patch makes lunwl_ctrl keep one
 guard step above the lowest writing code in place of two, and it must fail
 logic_bench. In a patched copy the logic bench at tt counted 2247 failures
-(``signoff sim logic --corner tt``, 2026-12-24 01:37 UTC).
+(``signoff sim logic --corner tt``, 2026-12-24 01:37 UTC), and the same in the
+clean-clone sign-off started 01:44 UTC, where all four faults were caught.
 
 Benches and run time
 --------------------
