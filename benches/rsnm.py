@@ -5,7 +5,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import measure, monitor, spicerun, trim  # noqa: E402
+from benches import measure, spicerun, trim  # noqa: E402
 
 STORAGE = ("q", "qb")
 
@@ -66,14 +66,18 @@ def main():
     folder = spicerun.environment("SIGNOFF_DIR")
     with open(spicerun.environment("SIGNOFF_NETLIST")) as handle:
         netlist = handle.read()
-
-    def edit(path, text):
-        return monitor.monitor_slice(netlist, text) if path.endswith("array.spice") else text
-    found = spicerun.values(trim.run_search("rsnm search", supply, edit))
+    found = spicerun.values(trim.run_search("rsnm search", supply, trim.die_edit(netlist)))
     result = trim.search_result(found, supply)
     if result is None:
         raise spicerun.SpiceError("ready never rose, so there is no chosen level")
     code, settled, _ = result
+
+    # The butterfly cell draws its mismatch from the start of the sample's
+    # sequence, so it is none of the search deck's cells. It stands for one of
+    # the 240 cells outside the monitor row, whose devices play no part in
+    # choosing the level, so a cell independent of the search's die is the
+    # right draw. A monitor cell, which helped to choose the level, would be a
+    # biased one.
     spicerun.run("butterfly", spicerun.deck("rsnm butterfly", butterfly_body(netlist, settled, supply), levels=False))
     margin = snm(measure.read_table(os.path.join(folder, "butterfly.txt")))
     print(f"code = {code}")

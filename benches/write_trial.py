@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-from benches import measure, monitor, spicerun, trim  # noqa: E402
+from benches import measure, spicerun, trim  # noqa: E402
 
 
 def main():
@@ -12,11 +12,8 @@ def main():
     reference = float(spicerun.environment("SIGNOFF_VREF"))
     with open(spicerun.environment("SIGNOFF_NETLIST")) as handle:
         netlist = handle.read()
-
-    def edit(path, text):
-        return monitor.monitor_slice(netlist, text) if path.endswith("array.spice") else text
-    deck = spicerun.deck("write trial", trim.write_body(reference), edit=edit)
-    found = spicerun.values(spicerun.run("write", deck))
+    edit = trim.die_edit(netlist, trim.write_drives())
+    found = spicerun.values(trim.run_retried("write", "write trial", lambda reltol: trim.write_body(reference, reltol), edit))
     settled = spicerun.need(found, "vwl_settled")[0]
     print(measure.figures_text({"writes": int(trim.writes(found, supply)), "vwl_mv": 1e3 * settled,
                                 "headroom_mv": 1e3 * (supply - settled)}))
