@@ -7,7 +7,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 RTL := rtl/lunwl_ctrl.sv rtl/lunwl_ctrl_cosim.sv
 
-.PHONY: all netlist rtl layout layout-png test signoff $(CONFIGS:%=signoff-%) check pattern plots clean crossings write-yield
+.PHONY: all netlist rtl layout layout-png test signoff $(CONFIGS:%=signoff-%) check pattern plots clean crossings write-yield margin-yield
 all: netlist rtl layout
 
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/
@@ -80,12 +80,23 @@ crossings: all
 	signoff sim records/crossings.toml loop step startup levels write_trial -j $(JOBS) --out $(BUILD)/crossings
 	python3 benches/record.py $(BUILD)/crossings
 
+# The table is the record, so signoff's exit status is not allowed to stop these targets. A pattern
+# run that stopped on too small a time step runs once more with reltol 1e-4, as the trim and rsnm
+# searches do, and the table marks it; the trim bench repeats its own runs that way.
 SAMPLES ?= 16
 comma := ,
 YIELD_CORNERS ?= sf_cold,fs_hot
+YIELD_OUT = $(BUILD)/write_yield_$(subst $(comma),_,$(YIELD_CORNERS))
 write-yield: all
-	signoff sim records/write_yield.toml pattern --corner $(YIELD_CORNERS) --samples $(SAMPLES) -j $(JOBS) --out $(BUILD)/write_yield_$(subst $(comma),_,$(YIELD_CORNERS))
-	python3 benches/record.py $(BUILD)/write_yield_$(subst $(comma),_,$(YIELD_CORNERS))
+	-signoff sim records/write_yield.toml pattern --corner $(YIELD_CORNERS) --samples $(SAMPLES) -j $(JOBS) --out $(YIELD_OUT)
+	python3 benches/rerun.py $(YIELD_OUT) pattern python3 benches/pattern.py
+	python3 benches/record.py $(YIELD_OUT)
+
+MARGIN_SAMPLES ?= 8
+MARGIN_OUT = $(BUILD)/margin_yield_$(subst $(comma),_,$(YIELD_CORNERS))
+margin-yield: all
+	-signoff sim records/margin_yield.toml trim --corner $(YIELD_CORNERS) --samples $(MARGIN_SAMPLES) -j $(JOBS) --out $(MARGIN_OUT)
+	python3 benches/record.py $(MARGIN_OUT)
 
 # datasheet plots from a sign-off run folder; matplotlib lives in a venv under build/
 RUN ?= $(BUILD)/signoff

@@ -9,8 +9,11 @@ import sys
 FIGURE = re.compile(r"^\s*([a-z_][\w]*)\s*=\s*([-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?)\s*$", re.IGNORECASE)
 
 
-# a deck's run writes run.log and its post script post.log, a command bench's run command.log
-LOGS = ("run.log", "post.log", "command.log")
+# a deck's run writes run.log and its post script post.log, a command bench's run command.log;
+# benches/rerun.py leaves run_tight.log beside the run.log of a deck it ran again
+RUN_LOGS = ("run.log", "command.log")
+LOGS = ("run.log", "run_tight.log", "post.log", "command.log")
+TIGHT_LOG = "run_tight.log"
 
 
 class RecordError(Exception):
@@ -56,7 +59,7 @@ def run_folders(folder):
     found = {}
     for bench in sorted(os.listdir(top)):
         for path, _, files in os.walk(os.path.join(top, bench)):
-            if any(name in files for name in LOGS[::2]):
+            if any(name in files for name in RUN_LOGS):
                 found[(bench, os.path.relpath(path, os.path.join(top, bench)))] = path
     if not found:
         raise RecordError(f"no run.log or command.log under {top}")
@@ -88,11 +91,17 @@ def minutes_table(totals):
     return "\n".join(lines)
 
 
-def table(found):
+def rerun_runs(folder):
+    """(bench, point) of every run whose deck benches/rerun.py ran again with the tighter tolerance."""
+    return {key for key, path in run_folders(folder).items() if os.path.exists(os.path.join(path, TIGHT_LOG))}
+
+
+def table(found, again=()):
     lines = []
     for (bench, point), values in sorted(found.items()):
         shown = " ".join(f"{name}={value:.4g}" for name, value in values.items()) or "(no figures: the run failed)"
-        lines.append(f"{bench:12s} {point:24s} {shown}")
+        marks = " (run again with reltol 1e-4)" if (bench, point) in again else ""
+        lines.append(f"{bench:12s} {point:24s} {shown}{marks}")
     return "\n".join(lines)
 
 
@@ -102,7 +111,7 @@ if __name__ == "__main__":
         show = lambda folder: minutes_table(bench_minutes(folder))  # noqa: E731
         arguments = arguments[1:]
     elif len(arguments) == 1:
-        show = lambda folder: table(runs(folder))  # noqa: E731
+        show = lambda folder: table(runs(folder), rerun_runs(folder))  # noqa: E731
     else:
         sys.exit(__doc__)
     try:

@@ -95,3 +95,31 @@ class Minutes(unittest.TestCase):
         open(os.path.join(path, "run.log"), "w").close()
         with self.assertRaises(record.RecordError):
             record.bench_minutes(top.name)
+
+
+class Rerun(unittest.TestCase):
+    def folder(self):
+        top = tempfile.TemporaryDirectory()
+        self.addCleanup(top.cleanup)
+        logs = {"fs_hot_sample_8": {"run.log": "Timestep too small; time = 1.4e-06\n",
+                                    "run_tight.log": "vwl = 0.78\n", "post.log": "bits_ok = 512\ncode = 6\n"},
+                "fs_hot_sample_9": {"run.log": "vwl = 0.77\n", "post.log": "bits_ok = 512\ncode = 5\n"}}
+        for point, files in logs.items():
+            path = os.path.join(top.name, "spec", "pattern", point)
+            os.makedirs(path)
+            for name, text in files.items():
+                with open(os.path.join(path, name), "w") as handle:
+                    handle.write(text)
+        return top.name
+
+    def test_tight_run_gives_the_figures(self):
+        found = record.runs(self.folder())
+        self.assertEqual(found[("pattern", "fs_hot_sample_8")], {"vwl": 0.78, "bits_ok": 512.0, "code": 6.0})
+        self.assertEqual(found[("pattern", "fs_hot_sample_9")], {"vwl": 0.77, "bits_ok": 512.0, "code": 5.0})
+
+    def test_only_the_run_again_is_marked(self):
+        folder = self.folder()
+        self.assertEqual(record.rerun_runs(folder), {("pattern", "fs_hot_sample_8")})
+        lines = record.table(record.runs(folder), record.rerun_runs(folder)).splitlines()
+        self.assertTrue(lines[0].startswith("pattern") and lines[0].endswith("(run again with reltol 1e-4)"))
+        self.assertNotIn("reltol", lines[1])
