@@ -54,7 +54,7 @@ def read_moments():
             for cycle, (we, address, _) in enumerate(schedule()) if not we]
 
 
-def body():
+def body(loose=True):
     cycles = schedule()
     ramp = f"pwl(0 0 {RAMP_NS}n {{vdd}})"
     lines = [
@@ -86,11 +86,14 @@ def body():
     lines.append(f"xdut clk rst_n high we a0 a1 a2 a3 {data} {q} {code} vref vwl vdd vdda 0 lunwl_macro")
     lines += [f"xl{bit} q{bit} 0 cparasitic c=3f" for bit in BITS]
 
-    # Only logic levels at the ends of the cycles are judged, so reltol is loosened to 5e-3. At tt every
-    # q came out within 0.5 mV of a run at the default, in 30 % less CPU time.
+    # Only logic levels at the ends of the cycles are judged, so the first run uses gear with reltol
+    # loosened to 5e-3. At tt every q came out within 0.1 mV of a trapezoidal run at the default
+    # reltol, in a quarter less CPU time.
     stop = first_rise_ns(len(cycles))
-    lines += [".control", "set num_threads=1", "option klu", "option reltol=5e-3",
-              f"save v(vwl) {q}", f"tran 0.5n {stop}n 0 2n",
+    lines += [".control", "set num_threads=1", "option klu"]
+    if loose:
+        lines.append("option method=gear reltol=5e-3")
+    lines += [f"save v(vwl) {q}", f"tran 0.5n {stop}n 0 2n",
               f"meas tran vwl_first find v(vwl) at={first_rise_ns(0) - 1}n"]
     for row, moment in read_moments():
         lines += [f"meas tran r{row}b{bit} find v(q{bit}) at={moment}n" for bit in BITS]
@@ -109,9 +112,22 @@ def score(found, supply):
     return ok_bits, ok_rows
 
 
+def run_rows():
+    """Log of the rows deck, run once more with trapezoidal integration at the default reltol when it
+    stops on too small a time step. At tt gear at the default reltol stopped in the supply ramp, and
+    trapezoidal integration at 5e-3 stopped in a read with the dead-address fault, while both settings
+    used here ran through the macro with and without the fault."""
+    try:
+        return spicerun.run("rows", spicerun.deck("rows", body()))
+    except spicerun.SpiceError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+    return spicerun.run("rows_default", spicerun.deck("rows", body(loose=False)))
+
+
 def main():
     supply = float(spicerun.environment("SIGNOFF_VDD"))
-    found = spicerun.values(spicerun.run("rows", spicerun.deck("rows", body())))
+    found = spicerun.values(run_rows())
     bits_ok, rows_ok = score(found, supply)
     print(measure.figures_text({"bits_ok": bits_ok, "rows_ok": rows_ok, "code": CODE,
                                 "vwl_mv": 1e3 * spicerun.need(found, "vwl_first")[0]}))

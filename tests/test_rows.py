@@ -62,5 +62,45 @@ class Score(unittest.TestCase):
             rows.score(spicerun.values(log), 1.2)
 
 
+
+class Retry(unittest.TestCase):
+    def runs(self, failures):
+        decks = []
+
+        def run(name, text, folder=None):
+            decks.append((name, text))
+            if failures:
+                raise spicerun.SpiceError(failures.pop(0))
+            return "bits = 1\n"
+        for name, stand_in in (("run", run), ("deck", lambda title, body, **options: body)):
+            self.addCleanup(setattr, spicerun, name, getattr(spicerun, name))
+            setattr(spicerun, name, stand_in)
+        return decks
+
+    def test_first_run_is_loose(self):
+        decks = self.runs([])
+        self.assertEqual(rows.run_rows(), "bits = 1\n")
+        self.assertEqual([name for name, _ in decks], ["rows"])
+        self.assertIn("option method=gear reltol=5e-3", decks[0][1])
+
+    def test_time_step_failure_runs_at_the_default(self):
+        decks = self.runs(["rows: doAnalyses: TRAN:  Timestep too small; time = 9.00972e-07"])
+        self.assertEqual(rows.run_rows(), "bits = 1\n")
+        self.assertEqual([name for name, _ in decks], ["rows", "rows_default"])
+        self.assertNotIn("reltol", decks[1][1])
+        self.assertNotIn("gear", decks[1][1])
+
+    def test_other_failures_are_not_retried(self):
+        decks = self.runs(["rows: singular matrix"])
+        with self.assertRaises(spicerun.SpiceError):
+            rows.run_rows()
+        self.assertEqual(len(decks), 1)
+
+    def test_second_time_step_failure_raises(self):
+        self.runs(["rows: Timestep too small", "rows_default: Timestep too small"])
+        with self.assertRaises(spicerun.SpiceError):
+            rows.run_rows()
+
+
 if __name__ == "__main__":
     unittest.main()
