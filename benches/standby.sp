@@ -56,14 +56,16 @@ xl15 q15 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save i(vdda) i(vdd) v(clk) v(xdut.xarray.xrow0.x0.q) v(xdut.xarray.xrow15.x15.q)
+save i(vdda) i(vdd) i(vref) v(clk) v(xdut.xarray.xrow0.x0.q) v(xdut.xarray.xrow15.x15.q)
 tran 1n 700n
 meas tran idda avg i(vdda) from=600n to=700n
 meas tran iddp avg i(vdd) from=600n to=700n
+meas tran iref avg i(vref) from=600n to=700n
 meas tran row0 find v(xdut.xarray.xrow0.x0.q) at=690n
 meas tran row15 find v(xdut.xarray.xrow15.x15.q) at=690n
 let leak_pa = -idda / 256 * 1e12
 let idle_periphery_ua = -iddp * 1e6
-print leak_pa idle_periphery_ua
+let vref_ua = -iref * 1e6
+print leak_pa idle_periphery_ua vref_ua
 .endc
 .end

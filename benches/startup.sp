@@ -25,12 +25,20 @@ save vwl vdac
 tran 100p 800n
 
 meas tran final find v(vwl) at=799n
+meas tran target find v(vdac) at=799n
 meas tran peak max v(vwl) from=100n to=800n
-let err = abs(v(vwl) - final)
-meas tran out_last when err=10m cross=last from=100n to=799n
+
+* last time outside 10 mV of the code 15 tap, so a level that never comes up runs to the end
+let outside = (abs(v(vwl) - target) gt 10m) * time
+meas tran out_last max outside from=100n to=799n
 let settle_ns = (out_last - 100n)*1e9
+if settle_ns < 0
+  let settle_ns = 0
+end
 let overshoot_mv = (peak - final)*1e3
+let level_error_mv = (final - target)*1e3
 echo "settle_ns = $&settle_ns"
 echo "overshoot_mv = $&overshoot_mv"
+echo "level_error_mv = $&level_error_mv"
 .endc
 .end

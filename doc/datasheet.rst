@@ -159,6 +159,45 @@ Search
 The code levels are vref (27 + code) / 42, from 0.643 V at code 0 to vref at
 code 15 in steps of vref / 42.
 
+Word-line regulator
+-------------------
+
+The code levels are regulated from vdd by a two-stage amplifier and a PMOS
+pass device (24 um), with a 20 kOhm bleed and 2 pF of decoupling on vwl.
+The amplifier is biased by a constant-gm reference, so its transconductance
+and the loop's crossover hold over supply and temperature, and vref feeds
+only the level string (7.5 uA at tt). At power-up the reference holds the
+pass device off until it runs, and the amplifier then brings vwl up from
+below. With its DAC and the word-line load the regulator draws 128 uA from
+vdd at tt, the bleed included, at code 15 with no access (operating point,
+extracted), against 106.5 uA with the resistor bias it replaced.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, extracted
+     - Worst over the five corners and six crossings
+     - Row
+   * - start-up from the end of a 100 ns supply ramp to within 10 mV of the
+       code 15 tap
+     - 274.7 ns (fs_hot)
+     - at most 500 ns; own row 400 ns
+   * - phase margin, codes 0 and 15, word-line load
+     - 59.2 degrees (ff_hot, code 0); 62.0 at the crossings
+     - at least 55 degrees; own row 60
+   * - settling to 10 mV after a one-code step
+     - 9.57 ns (ff, 85 C, 1.32 V, wcs passives)
+     - at most 20 ns; own row 10 ns
+   * - input offset, one sigma of 16 samples
+     - 4.43 mV (ss_cold)
+     - own row 5 mV
+
+The figures of this table come from single-bench runs of this work on the
+drawn regulator (``signoff sim`` of the loop, step, startup and levels benches,
+2026-12-24 06:05 to 06:25 UTC). The crossings are ss at -40 C and 1.32 V, ff
+at 85 C and 1.08 V, ss at -40 C and 1.08 V with bcs passives, ff at 85 C and
+1.32 V with wcs passives, and tt with wcs and with bcs passives.
+
 Field re-run
 ------------
 

@@ -213,6 +213,63 @@ Settling after the search's large steps
    (error8_at_wait_mv), so a probe can only fail early and raise the chosen
    code, never pass falsely.
 
+Start-up on the resistor bias
+   The first stage was biased by 4 x 37 kOhm of rppd from vdd. Start-up
+   took 462.7 ns at fs_hot and 573.5 ns at ff, 85 C, 1.08 V, against the
+   500 ns that rst_n is held. Saved inner nodes of that start-up showed the
+   cause: during the supply ramp the pass gate stays near 0.2 V, vwl follows
+   vdd, and afterwards the OTA sees only the 66 mV between vdd and the code
+   15 level. The degenerated pair then gives about 2 uA, and the gate crawls
+   up through the 2.3 pF Miller capacitor at about 1 mV/ns. The bias current
+   itself moved little (6.1 uA at tt, 5.6 uA at that crossing).
+
+Constant-gm bias and start-up hold
+   The bias is now a constant-gm core (mb1, one 4.5 um by 6 um unit, against
+   mn2, four, with rs of 45 um), 3.2 uA at tt, 2.0 uA at ss_cold and 4.0 uA
+   at ff, 85 C. A start-up node st is held high by a 2 um by 2 um gate to
+   vdd and a 0.5 uA pull-up while the core is dead, and ms3 pulls pbias
+   down until ms2 sees nbias. While st is high, ms4 holds the pass gate at
+   vdd and ms7 holds o2 low. vwl then stays low during the ramp and the gate
+   slews down under the loop once the core runs, with the whole error
+   available to the OTA. A first start-up device of 1 um by 0.5 um pulled
+   pbias so far that the core took 200 ns to relax from its over-current
+   state (ss_cold), and with ms7 left out the gate fell at once when st was
+   released and the crawl came back; both were changed before the sizes
+   above. The start-up bench now measures against the code 15 tap, so a
+   level that never comes up fails the row: with ms2 left out it printed
+   698.95 ns and a level 999 mV short (planted fault, below).
+
+Phase margin and settling on the extracted regulator
+   With the constant-gm core the crossover no longer falls at low supply,
+   and a 1 um mirror (in place of 2.5 um) moved the o1 pole above the
+   crossover. On the schematic that gave 65.6 to 73.1 degrees and one-code
+   settling of 6.2 to 8.6 ns over the five corners and the six crossings.
+   Extracted, the same sizes lost 9 to 10 degrees at the cold corners at
+   1.32 V (57.0 at sf_cold, 55.9 at ss_cold, 1.32 V, and 54.97 for the
+   regulator alone), because the crossover there had risen to 57 MHz. Wire
+   capacitance lumped at one node at a time on the schematic (sf_cold)
+   showed where it goes: o2 (35 fF, 3.8 degrees), gate (51 fF, 3.9), nz
+   (30 fF, 2.8), f2 (36 fF, 2.2), o1 (19 fF, 2.1). Three changes were tried
+   on the extracted netlist with edited sizes: a larger CC with a smaller RZ
+   (22 % more CC gave 8 degrees and 1.7 ns more settling, so settling at
+   ff, 85 C, 1.32 V with wcs passives went to 10.9 ns), a narrower pass
+   device (24 um in place of 40 um cut the crossover of the saturated,
+   cold corners only: 2.5 to 5 degrees more there, 0.3 ns more settling),
+   and a larger RZ (more crossover, less margin). The pass device is now
+   24 um; it still regulates at code 15 at ss_cold with 70 mV of headroom.
+
+Offset of the 1 um mirror
+   The shorter mirror raised the offset. The levels configuration with the
+   24 um pass device gave 5.05 mV one sigma at ss_cold (16 samples,
+   extracted, n - 1), over the 5 mV row. The tails' mismatch reaches the
+   input through RD, and the mirror's through the pair's transconductance,
+   so RD was cut from 25 um to 18.8 um, CC raised from four 19.5 um units to
+   four 20.6 um units and RZ cut from 28.2 um to 25.1 um to keep the
+   crossover and the zero where they were. The same extracted netlist with
+   these sizes gave 3.7 mV on the same dies (first 7 samples) and a
+   crossover within 2 % of before. RD at half (12.5 um) gave 3.55 mV but
+   cost a degree at ff_hot and 1 ns of settling.
+
 Bit cell and code range
 -----------------------
 
@@ -425,8 +482,12 @@ Write yield under mismatch
    make), KLU and the 2 ns limit ran through (2026-12-23 14:10 UTC, one
    thread each): both chose code 6 with no flag and wrote and read all 512
    bits, at 780.3 and 774.4 mV, droop 19.1 and 19.2 mV. So every one of the
-   32 samples wrote all its bits, two of them judged from those reruns; the
-   make target itself does not retry yet.
+   32 samples wrote all its bits, two of them judged from those reruns. The
+   make target now runs every pattern run that stopped on the time step once
+   more with reltol 1e-4 (benches/rerun.py) and marks it in the table, and
+   both yield configurations list the drawn blocks' layouts, so they run
+   extracted. The record above is of the resistor-biased regulator; it has
+   not been made again on the constant-gm regulator.
 
    An earlier run of 12 samples with the regulator of before its layout
    split (2026-12-23 06:49 UTC), 8 at sf_cold and 4 at fs_hot, chose
@@ -481,6 +542,19 @@ Crossings of the ranges
    its layout split gave start-up at ff_hot_lv of 567.4 ns and the same
    picture elsewhere.
 
+   The regulator was rebuilt on a constant-gm bias (regulator, above), and
+   its loop, step and startup benches now run at the six crossings in the
+   sign-off itself (signoff/lunwl_selftrim_crossings.toml, extracted) with
+   the regulator's own margins. The levels and write-trial columns above
+   have not been run again on it.
+
+Margin under mismatch
+   ``make margin-yield`` runs the trim bench with 8 fixed-seed samples at
+   sf_cold and 8 at fs_hot (records/margin_yield.toml, drawn blocks
+   extracted), each sample's search, trials and ladder on one die (trim
+   bench on one die, below), and tables the margins. It has not been run
+   yet on the constant-gm regulator, so no record stands.
+
 Row driver
 ----------
 
@@ -503,10 +577,16 @@ Word-line rise at low levels
 Planted faults
 --------------
 
-Four faults of this project are planted in a copy by ``signoff run``.
+Five faults of this project are planted in a copy by ``signoff run``.
 tests/faults/dead_address.patch takes the predecoder's a1 input from a0 in
 spice/macro.spice, so rows whose a1 differs from a0 are never selected, and it
-must fail function_tt (the pattern bench at tt). tests/faults/wl_driver_open.patch
+must fail rows_tt. It used to fail function_tt, which reran the 20-minute
+pattern bench at tt after the spec check. The rows bench writes every row of
+lunwl_macro alone with its own word and reads them back at code 12 from a
+supply ramp, and took 4.3 CPU-minutes at tt: 256 bits without the fault and
+224 with it, rows 0 and 1 of every four reading the words of rows 2 and 3
+(``signoff sim rows --corner tt`` on the clean tree and on a patched copy,
+with the regulator of before its constant-gm bias). tests/faults/wl_driver_open.patch
 leaves out the via between the word-line driver's NMOS drain and the word line
 in layout/row_driver.tcl, and it must fail LVS of the row driver.
 ``signoff extract signoff/row_driver.toml row_driver`` on the patched layout
@@ -518,6 +598,14 @@ guard step above the lowest writing code in place of two, and it must fail
 logic_bench. In a patched copy the logic bench at tt counted 2247 failures
 (``signoff sim logic --corner tt``, 2026-12-24 01:37 UTC), and the same in the
 clean-clone sign-off started 01:44 UTC, where all four faults were caught.
+tests/faults/startup_sense_open.patch leaves ms2, the regulator's start-up
+sense device, out of the schematic and the layout (a dummy takes its place),
+so st stays high, the pass gate is held at vdd and vwl never comes up. It
+must fail the startup row. In a patched copy the startup bench printed
+698.95 ns and a level 999 mV under the tap at tt and fs_hot (``signoff sim
+startup --corner tt,fs_hot``, 2026-12-24 06:07 UTC). The first choice, the
+start-up device ms3 left out, was not caught: from a power-up with every node
+at zero the core starts by itself (176.6 ns at tt).
 
 Benches and run time
 --------------------
@@ -582,6 +670,51 @@ CPU time of each bench
    the dead-address fault after it sets about 64 minutes. The pattern deck
    at five corners, the 16 rsnm searches (both locked) and that fault are
    what is left.
+
+Solver of the rows bench
+   The rows deck with gear, the 2 ns step limit and the default reltol
+   stopped on "timestep too small" 8.3 ns into the supply ramp, in the reset
+   buffer. Trapezoidal integration ran through but took 360 s at tt, and at
+   reltol 5e-3 it stopped at 901 ns on vref in the copy with the dead
+   address, which would have counted as a crash and not a catch. Gear at
+   reltol 5e-3 with the 2 ns limit ran through both, with q within 0.1 mV
+   of the trapezoidal run at the default reltol. A run that stops on the
+   time step is run once more with trapezoidal integration at the default
+   reltol.
+
+Trim bench on one die
+   Under mismatch the trim bench searched on the whole IP and bisected W on
+   lunwl_macro alone. The kit draws mismatch device by device in netlist
+   order, so the trials were another die: at sf_cold, sample 1, the
+   regulator's offset at code 15 was 2.32 mV in the search deck and 4.11 mV
+   in the old trial deck, and a monitor cell's pull-down threshold 481.9
+   against 518.8 mV. The margin and the spans also came from the levels
+   deck, a third die (codes 0 and 15 at 628.7 and 983.1 mV there, against
+   640.8 and 991.6 mV on the search's die). The trials and a short ladder
+   run now use the search deck's instances in the same order, the logic
+   replaced by sources through its own bridges, and every drawn device
+   value (delvto of the MOS devices, the resistors' sheet spread) of the
+   three decks is compared before the margin is taken: 1945 values, all
+   equal, for samples 1 and 2. The margin is the search's own settled level
+   less W; at tt that equals the old figure within 0.002 mV. The trials now
+   integrate with gear, as the search does, and are run once more with
+   reltol 1e-4 after a stop on the time step; with gear, W at tt moved by
+   one bisection step, 772.23 to 769.50 mV, and the margin to 65.68 mV
+   (``signoff sim trim --corner tt``, regulator of before its constant-gm
+   bias). The rsnm butterfly cell stays an independent draw, because it
+   stands for one of the 240 cells outside the monitor row, whose devices
+   play no part in choosing the level.
+
+Which write of a probe sets W
+   vwl climbs before each access of a probe: 7.2, 10.9, 15.1 and 16.5 mV
+   above the tap before the four writes at code 6 (trim search at tt,
+   benches/probes.py on its waveforms). At code 5 the first write, the
+   checkerboard over the saved word, flipped none of the 7 cells it had to,
+   and the next two wrote everywhere, so the first write of a probe sets the
+   search's threshold. After the search vwl idles only 2.6 mV above the tap,
+   about 4.7 mV under a probe's first write, so the probes alone do not
+   cover a user's first write after idle. The trim bench does, since its
+   trials write first after 580 ns of idle, and W is measured there.
 
 Solver and step limit
    Of the 268 s that the first 800 ns of the pattern deck took at tt (a copy

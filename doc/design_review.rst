@@ -232,15 +232,16 @@ their runs, which are described in the design notes.
        figures) and the five configurations sign off side by side. Not
        closed: the clean-clone run of 2026-12-24 started 01:44 UTC, with the
        model, logic and flow benches, took 67.2 minutes on 8 cores against
-       60; its runs sum to 327 minutes and the planted dead address reruns
-       the pattern bench at tt after the spec check.
+       60; its runs sum to 327 minutes and the planted dead address reran
+       the pattern bench at tt after the spec check (W4 below).
      - CI wall time and the per-bench CPU table
    * - V6
      - A planted dead address line on the pattern bench could aim at a row
        that runs at tt only, yet it was not run.
      - low
      - The fault tests/faults/dead_address.patch (address bit a1 of the
-       predecoder taken from a0) must fail function_tt.
+       predecoder taken from a0) must fail rows_tt, the rows bench at tt
+       (W4 below); it failed function_tt before.
      - ``signoff run``, faults check
    * - V7
      - The regulator's input offset was about a code step: the whole ladder
@@ -316,3 +317,84 @@ their runs, which are described in the design notes.
        from a supply ramp. The model bench takes 3.2 to 3.9 CPU-minutes a
        corner.
      - model bench at every corner (model_access row), per-bench CPU table
+
+Review of the regulator and the trim bench
+------------------------------------------
+
+The netlists, the layouts and the design notes of the macro after its logic
+and flow were built, a clean-clone sign-off of it and mismatch runs of its
+benches were read for the room the IP keeps. S5 comes from the plan's third
+review. Figures name their runs, which are described in the design notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W2
+     - Start-up took 573.5 ns at ff, 85 C, 1.08 V, over the 500 ns that
+       rst_n is held, and 462.7 ns at fs_hot, so the search probed on a
+       level still moving. Phase margin was 57.5 degrees (loop, sf_cold)
+       and 56.2 degrees for the regulator alone, extracted. The first stage
+       was biased by resistors from vdd and the pass gate crawled up
+       through the Miller capacitor after the ramp.
+     - high
+     - A constant-gm bias with its own start-up, which holds the pass gate
+       at vdd and the first stage's output low until the core runs, so the
+       gate slews down under the loop with the whole error. A 1 um mirror,
+       a 24 um pass device, and RD, CC and RZ set for offset and margin
+       together. Extracted, over the five corners and the six crossings: start-up at
+       most 274.7 ns (fs_hot; 226.0 ns at ff, 85 C, 1.08 V), one-code
+       settling at most 9.57 ns, phase margin at least 62.0 degrees save
+       ff_hot, and 61.1 degrees for the regulator alone. Not closed: the
+       loop's phase margin at ff_hot, code 0, is 59.2 degrees against the
+       own row of 60 (signoff/pending, three attempts in the design notes).
+     - loop, step and startup rows and the own pm_margin, settle_margin and
+       startup_margin rows at the five corners, the crossing rows of
+       signoff/lunwl_selftrim_crossings.toml, regulator_pm (now at least
+       60 degrees)
+   * - W3
+     - Write trials and the write-yield runs had no retry, and the record
+       leaned on two reruns by hand after "timestep too small".
+     - medium
+     - The write trials and the ladder runs integrate with gear, as every
+       other transient of the bench does; the trapezoidal rule on the stiff
+       vref node is the likely cause, not reproduced. Both they and the
+       pattern runs of ``make write-yield`` are run once more with reltol
+       1e-4 after a stop on the time step, and the record marks such runs.
+     - unit tests of the retries; not yet closed by a new write-yield
+       record (signoff/pending)
+   * - W4
+     - The planted dead address reran the 20-minute pattern bench at tt
+       after the spec check, and the whole run took 67 to 75 minutes.
+     - medium
+     - The fault is aimed at the rows bench (the macro alone, every row
+       written with its own word and read back at code 12, 4.3 CPU-minutes
+       at tt), which misses 32 bits with the fault; function_tt stays on
+       the pattern bench.
+     - rows_tt row, faults check, CI wall time
+   * - W8
+     - Under mismatch the trim bench searched on the whole IP and bisected
+       W on lunwl_macro alone, which draws other devices for the same
+       sample, so its margin compared two dies.
+     - high
+     - The write trials and a short ladder run use the search deck's
+       instances in the same order, with the logic replaced by sources
+       through its own bridges; every drawn device value of the three decks
+       is compared before the margin is taken. The margin is the search's
+       own settled level less W. The rsnm butterfly cell stays an
+       independent draw, since it stands for a cell that played no part in
+       choosing the level.
+     - unit tests of the deck edit and the die check; ``make margin-yield``
+       (8 samples at sf_cold and 8 at fs_hot), not yet recorded on the new
+       regulator (signoff/pending)
+   * - S5
+     - A bias taken from vref through rppd would add at least 6 uA to the
+       string's 7.5 uA, over the vref port's 10 uA.
+     - low
+     - The constant-gm core runs from vdd and draws nothing from vref.
+     - vref_ua of the standby bench (7.46 uA at tt, the string alone)

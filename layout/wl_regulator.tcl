@@ -182,46 +182,50 @@ cellname rename (UNNAMED) wl_regulator
 set xrow 1.5
 set ybottom 150.0
 
-# folding sources ABBA, pmos bias diode, second-stage load in two halves, sink reference
-set yp1 [tracks p1 9 {pbias} {f1 vdd f2 pbias gate sinkg}]
+# folding sources ABBA, the core's pmos mirror, second-stage load in two halves, sink reference
+set yp1 [tracks p1 9 {pbias} {f1 vdd f2 pbias nbias gate sinkg}]
 row p1 pmos $xrow $yp1 {
     {tap}
     {- 9 3} {m5a 9 3 f1 vdd pbias} {m6a 9 3 f2 vdd pbias} {m6b 9 3 f2 vdd pbias} {m5b 9 3 f1 vdd pbias} {- 9 3}
     {tap}
-    {mb2 8 2 pbias vdd pbias} {m12a 8 2 gate vdd pbias} {m12b 8 2 gate vdd pbias} {m17 2 2 sinkg vdd pbias}
+    {mb2 2.67 2 pbias vdd pbias} {mb4 2.67 2 nbias vdd pbias} {m12a 8 2 gate vdd pbias} {m12b 8 2 gate vdd pbias} {m17 2 2 sinkg vdd pbias}
     {tap}
 }
 
-# cascodes ABBA and the replica of the pass device
-set yp2 [tracks p2 5 {pcasc gate} {o1 f1 vdd f2 o2 rep}]
+# cascodes ABBA, the replica of the pass device, start-up
+set yp2 [tracks p2 5 {pcasc gate st stb vss} {o1 f1 vdd f2 o2 rep stb gate st}]
 row p2 pmos $xrow $yp2 {
     {tap}
     {- 4 0.35} {m7a 4 0.35 o1 f1 pcasc} {m8a 4 0.35 o2 f2 pcasc} {m8b 4 0.35 o2 f2 pcasc} {m7b 4 0.35 o1 f1 pcasc} {- 4 0.35}
     {tap}
-    {m14 5 0.13 rep vdd gate}
+    {m14 3 0.13 rep vdd gate} {ms4 2 0.13 gate vdd stb}
+    {tap}
+    {ms5 0.5 0.13 stb vdd st} {ms8 2 2 vdd vdd st} {ms1 0.15 10 st vdd vss}
     {tap}
 }
 set ywell [expr {$ybottom + 0.3}]
 
-# mirror ABBA, second stage, sink mirror and sink
+# mirror ABBA, second stage, sink mirror and sink, start-up
 set ybottom [expr {$ybottom - 1.0}]
-set yn1 [tracks n1 2 {o1 o2 rep sinkg} {o1 vss o2 gate rep sinkg vwl}]
+set yn1 [tracks n1 2 {o1 o2 rep sinkg st} {o1 vss o2 gate rep sinkg vwl pbias stb}]
 row n1 nmos $xrow $yn1 {
     {tap}
-    {- 0.5 2.5} {m9a 0.5 2.5 o1 vss o1} {m10a 0.5 2.5 o2 vss o1} {m10b 0.5 2.5 o2 vss o1} {m9b 0.5 2.5 o1 vss o1} {- 0.5 2.5}
+    {- 0.5 1} {m9a 0.5 1 o1 vss o1} {m10a 0.5 1 o2 vss o1} {m10b 0.5 1 o2 vss o1} {m9b 0.5 1 o1 vss o1} {- 0.5 1}
     {tap}
-    {m11 2.5 0.5 gate vss o2} {m15 1 1 rep vss rep} {m16 1 1 sinkg vss rep} {m18 1 0.5 vwl vss sinkg}
+    {m11 2.5 0.5 gate vss o2} {ms7 1 0.13 o2 vss st} {m15 1 1 rep vss rep} {m16 1 1 sinkg vss rep} {m18 1 0.5 vwl vss sinkg}
+    {tap}
+    {ms3 0.3 1 pbias vss st} {ms6 0.5 0.13 stb vss st}
     {tap}
 }
 
-# input pair ABBA and the nmos bias in units of the tails
-set yn2 [tracks n2 6 {vdac nbias vfb} {f1 s1 vss f2 s2 nbias pcasc}]
+# input pair ABBA, the constant-gm core in units of the tails (one against four, the one in the middle), start-up sense
+set yn2 [tracks n2 6 {vdac nbias vfb} {f1 s1 vss f2 s2 nbias pcasc nrs st}]
 row n2 nmos $xrow $yn2 {
     {tap}
     {- 6 1} {m1a 6 1 f1 s1 vdac} {m2a 6 1 f2 s2 vfb} {m2b 6 1 f2 s2 vfb} {m1b 6 1 f1 s1 vdac} {- 6 1}
     {tap}
-    {mb1a 4.5 6 nbias vss nbias} {mb1b 4.5 6 nbias vss nbias} {mb1c 4.5 6 nbias vss nbias}
-    {mb3a 4.5 6 pcasc vss nbias} {mb3b 4.5 6 pcasc vss nbias} {mb3c 4.5 6 pcasc vss nbias}
+    {mn2a 4.5 6 pcasc nrs nbias} {mn2b 4.5 6 pcasc nrs nbias} {mb1a 4.5 6 nbias vss nbias}
+    {mn2c 4.5 6 pcasc nrs nbias} {mn2d 4.5 6 pcasc nrs nbias} {ms2 4.5 6 st vss nbias}
     {tap}
 }
 
@@ -236,46 +240,47 @@ row n3 nmos $xrow $yn3 {
 # wells of the pmos rows
 rect nwell 0.5 $ywell 60.0 [expr {$yp1 + 2.0}]
 
-# resistor bank under the rows: bias string, cascode drop, degeneration, zero and bleed
+# resistor bank under the rows: cascode drop, core resistor, degeneration, zero and bleed
 set ybank 76.0
 set y [expr {$ybank + 5.0}]
-foreach net {vwl o2 nz s2 s1 pbias nbias vdd} {
+foreach net {vwl o2 nz s2 s1 pbias nrs} {
     track bank,$net,a $y
     set y [expr {$y - 0.6}]
 }
 track bank,pcasc,b [expr {$ybank - 23.0}]
 track bank,vss,b [expr {$ybank - 23.6}]
 set xbank 2.0
-resistor rb $xbank $ybank 18 16 vdd nbias
-resistor rc [expr {$xbank + 1.4 * 16}] $ybank 20 1 pbias pcasc
-resistor rd [expr {$xbank + 1.4 * 17}] $ybank 12.5 2 s1 s2
-resistor rz [expr {$xbank + 1.4 * 19}] $ybank 14.1 2 nz o2
-resistor rl [expr {$xbank + 1.4 * 21}] $ybank 13 3 vwl vss
+resistor rc $xbank $ybank 20 3 pbias pcasc
+resistor rs [expr {$xbank + 1.4 * 3}] $ybank 15 3 nrs vss
+resistor rd [expr {$xbank + 1.4 * 6}] $ybank 9.4 2 s1 s2
+resistor rz [expr {$xbank + 1.4 * 8}] $ybank 12.55 2 nz o2
+resistor rl [expr {$xbank + 1.4 * 10}] $ybank 13 3 vwl vss
 
 # compensation and load capacitors, top plates to gate and vwl
-lassign [caparray cc 19.5 22.3 21.0] xcc ycc xcct ycct
+lassign [caparray cc 20.6 22.3 21.0] xcc ycc xcct ycct
 lassign [caparray cl 18.25 67.5 21.0] xcl ycl xclt yclt
 
 # pass device beside the bank, close to the gate riser: fingers in one row, gate fed from both
 # ends, 0.8 um straps that drop well under 1 mV at 60 uA
 set xmp 40.0
 set ymp 62.0
+set wmp 3.0
 track mp,gate,a [expr {$ymp + 0.75}]
-track mp,vdd,b [expr {$ymp - 5.0 - 1.0}]
-track mp,vwl,b [expr {$ymp - 5.0 - 2.2}]
+track mp,vdd,b [expr {$ymp - $wmp - 1.0}]
+track mp,vwl,b [expr {$ymp - $wmp - 2.2}]
 set tw(mp,vdd,b) 0.8
 set tw(mp,vwl,b) 0.8
-box [um [expr {$xmp - 0.31}]] [um [expr {$ymp - 5.31}]] [um [expr {$xmp - 0.31}]] [um [expr {$ymp - 5.31}]]
-magic::gencell sg13g2::sg13_lv_pmos mp w 5 l 0.13 nf 8 guard 0 topc 1 botc 0 conn_gates 1 \
+box [um [expr {$xmp - 0.31}]] [um [expr {$ymp - $wmp - 0.31}]] [um [expr {$xmp - 0.31}]] [um [expr {$ymp - $wmp - 0.31}]]
+magic::gencell sg13g2::sg13_lv_pmos mp w $wmp l 0.13 nf 8 guard 0 topc 1 botc 0 conn_gates 1 \
     viasrc 0 viadrn 0 viagate 0
 for {set j 0} {$j <= 8} {incr j} {
     set xs [expr {$xmp + 0.15 + 0.51 * $j}]
     drop $xs [expr {$ymp - 0.07}] mp,[expr {$j % 2 ? "vdd" : "vwl"}],b
 }
 foreach j {0 8} { drop [expr {$xmp + 0.15 + 0.51 * $j}] [expr {$ymp + 0.14}] mp,gate,a }
-tap ns [expr {$xmp + 5.0}] [expr {$ymp - 5.0}] [expr {$xmp + 5.3}] $ymp
-drop [expr {$xmp + 5.15}] [expr {$ymp - 5.0}] mp,vdd,b
-rect nwell [expr {$xmp - 0.6}] [expr {$ymp - 5.5}] [expr {$xmp + 5.9}] [expr {$ymp + 0.5}]
+tap ns [expr {$xmp + 5.0}] [expr {$ymp - $wmp}] [expr {$xmp + 5.3}] $ymp
+drop [expr {$xmp + 5.15}] [expr {$ymp - $wmp}] mp,vdd,b
+rect nwell [expr {$xmp - 0.6}] [expr {$ymp - $wmp - 0.5}] [expr {$xmp + 5.9}] [expr {$ymp + 0.5}]
 
 # risers: the amplifier's own nets just right of the matched groups, 1.2 um apart against
 # coupling, then bias, supply and the inputs in a channel on the right
@@ -285,7 +290,7 @@ foreach net {f1 o1 s1 gate s2 o2 f2 rep sinkg} {
     incr k
 }
 set k 0
-foreach net {vdd vdac pbias pcasc vfb nbias} {
+foreach net {vdd vdac pbias pcasc vfb nbias nrs st stb} {
     riser $net [expr {62.0 + 0.9 * $k}]
     incr k
 }

@@ -177,10 +177,6 @@ class Butterfly(unittest.TestCase):
             rsnm.butterfly_cell("* empty\n")
 
 
-if __name__ == "__main__":
-    unittest.main()
-
-
 class MonitorSlice(unittest.TestCase):
     cell = "\n".join([
         ".subckt bitcell bl blb wl vdda vss",
@@ -530,3 +526,7 @@ class TrimMain(unittest.TestCase):
         self.assertEqual(names[names.index("write2") + 1], "write2_tight")
         self.assertEqual(found["tight_runs"], 1)
         self.assertIn("margin_mv", found)
+
+
+if __name__ == "__main__":
+    unittest.main()

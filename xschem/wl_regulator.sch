@@ -5,61 +5,46 @@ V {}
 S {}
 E {}
 T {bias} -40 -500 0 0 0.3 0.3 {}
-T {4 x 37 kOhm from vdd sets 6 uA at tt into the nmos unit, no start-up state} -40 -470 0 0 0.15 0.15 {}
+T {constant-gm core: mb1 one 4.5u x 6u unit against mn2 four, rs 45 um (23 kOhm), about 3.2 uA at tt, 2.0 at ss_cold and 4.0 at ff, 85 C} -40 -470 0 0 0.15 0.15 {}
+T {the current rises with temperature and not with vdd, so the pair's gm and the crossover hold over the corners} -40 -450 0 0 0.15 0.15 {}
 T {pmos unit and cascode bias: rc lowers the cascode gate so the folding sources keep about 0.1 V} 600 -470 0 0 0.15 0.15 {}
-T {mb1, mb3 three 4.5u x 6u units, the tails' own unit, so each tail carries 2/3 of the reference; mb2 8u x 2u is one half of m12} 600 -450 0 0 0.15 0.15 {}
+T {mb2, mb4 2.67u x 2u, a third of m12's halves; rc 60 um drops about 0.1 V at the core current} 600 -450 0 0 0.15 0.15 {}
 T {input pair, folded} -40 -100 0 0 0.3 0.3 {}
-T {split tails with rd (about 13 kOhm) between the sources: gm about 53 uS with no dc drop, so the pair works from 0.64 V} -40 -70 0 0 0.15 0.15 {}
+T {split tails with rd (about 9.7 kOhm) between the sources: gm about 90 uS with no dc drop, so the pair works from 0.64 V} -40 -70 0 0 0.15 0.15 {}
 T {folded drains sit about 0.1 V under vdd, so the pair also works at 1.01 V in with 1.08 V supply} -40 -50 0 0 0.15 0.15 {}
 T {offset about 3 mV one sigma, set by gate area; the terms below are one device's share at tt} -40 -30 0 0 0.15 0.15 {}
 T {m1, m2 two 6u x 1u halves each: 1.1 mV, narrow enough to keep the drain load on f1 and f2 small} -40 -10 0 0 0.15 0.15 {}
 T {m3, m4 two 4.5u x 6u halves and m5, m6 two 9u x 3u halves: long gates, so each current source adds 0.2 to 0.4 mV} -40 10 0 0 0.15 0.15 {}
-T {m9, m10 two 0.5u x 2.5u halves: the largest term, 1.7 mV; a longer gate pulls the o1 pole toward the crossover} -40 30 0 0 0.15 0.15 {}
+T {m9, m10 two 0.5u x 1u halves: the largest term, about 3 mV; with 2.5u the o1 pole cost 3 degrees at the crossover} -40 30 0 0 0.15 0.15 {}
 T {matched devices are drawn as two halves (ABBA) and kept as halves here, because the model gives a 4.5u finger 18 % less current per um than a 9u one} -40 50 0 0 0.15 0.15 {}
 T {second stage and compensation} 800 -100 0 0 0.3 0.3 {}
-T {cc four 19.5 um units (2.3 pF) and rz 14.6 kOhm from the broken-loop ac: zero near 5 MHz, on the vwl pole, crossover 5 to 45 MHz} 800 -70 0 0 0.15 0.15 {}
+T {cc four 20.6 um units (2.6 pF) and rz 13 kOhm from the broken-loop ac, extracted: zero near 5 MHz, on the vwl pole, crossover 7 to 50 MHz} 800 -70 0 0 0.15 0.15 {}
 T {the zero must sit on the vwl pole (gds of pass and rl over cl): either way a 40 ns tail spoils the 2 mV settling} 800 -50 0 0 0.15 0.15 {}
 T {m11 2.5u x 0.5u keeps o2 light, so rz can be large without a pole near the crossover} 800 -30 0 0 0.15 0.15 {}
 T {a wider m11 sits o2 near its floor at fs_hot, and the start-up there passes 500 ns} 800 -10 0 0 0.15 0.15 {}
 T {pass device, bleed and decoupling} 1200 -100 0 0 0.3 0.3 {}
-T {pass 40u: keeps gain at code 15 and ss_cold, where only 70 mV is left across it} 1200 -70 0 0 0.15 0.15 {}
+T {pass 24u in 8 fingers: still regulates at code 15 and ss_cold with 70 mV across it; 40u gave the saturated corners} 1200 -70 0 0 0.15 0.15 {}
+T {(1.32 V, cold, code 15) a crossover near 58 MHz and 56 degrees extracted} 1200 -55 0 0 0.15 0.15 {}
 T {rl 20 kOhm rppd bleed, 32 to 50 uA over the codes: with the pass gds it sets the vwl pole near 5 MHz and follows rz over the resistor corner} 1200 -50 0 0 0.15 0.15 {}
 T {cl four 18.25 um units of cmim (2 pF): the selected and the replica word line droop vwl by 30 to 35 mV} 1200 -30 0 0 0.15 0.15 {}
 T {downward-step sink} 1600 -100 0 0 0.3 0.3 {}
-T {m14 copies about 1/6 of the pass current against 1.8 uA from m17; when the loop shuts the pass} 1600 -70 0 0 0.15 0.15 {}
+T {m14 copies 1/8 of the pass current against about 2.4 uA from m17; when the loop shuts the pass} 1600 -70 0 0 0.15 0.15 {}
 T {(below about 10 uA) sinkg rises and m18 pulls vwl down, so an 8-code step slews in a few ns} 1600 -50 0 0 0.15 0.15 {}
 T {off in steady state, where the pass carries at least the bleed} 1600 -30 0 0 0.15 0.15 {}
 T {m15, m16 1u x 1u: long mirror, so the copy current reaches sinkg without offset} 1600 -10 0 0 0.15 0.15 {}
-C {sg13g2_pr/rppd.sym} -40 -380 0 0 {name=RB1 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} -40 -410 0 0 {name=l1 lab=vdd}
-C {lab_pin.sym} -40 -350 0 0 {name=l2 lab=nr1}
-C {sg13g2_pr/rppd.sym} 40 -380 0 0 {name=RB2 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 40 -410 0 0 {name=l3 lab=nr1}
-C {lab_pin.sym} 40 -350 0 0 {name=l4 lab=nr2}
-C {sg13g2_pr/rppd.sym} 120 -380 0 0 {name=RB3 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 120 -410 0 0 {name=l5 lab=nr2}
-C {lab_pin.sym} 120 -350 0 0 {name=l6 lab=nr3}
-C {sg13g2_pr/rppd.sym} 200 -380 0 0 {name=RB4 w=0.5e-6 l=72e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 200 -410 0 0 {name=l7 lab=nr3}
-C {lab_pin.sym} 200 -350 0 0 {name=l8 lab=nbias}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 -380 0 0 {name=MB1A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 -380 0 0 {name=l9 lab=nbias}
 C {lab_pin.sym} 420 -410 0 0 {name=l10 lab=nbias}
 C {lab_pin.sym} 420 -350 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 420 -380 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MB2 l=2u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -400 0 0 {name=MB2 l=2u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -400 0 0 {name=l13 lab=pbias}
 C {lab_pin.sym} 620 -430 0 0 {name=l14 lab=vdd}
 C {lab_pin.sym} 620 -370 0 0 {name=l15 lab=pbias}
 C {lab_pin.sym} 620 -400 0 0 {name=l16 lab=vdd}
-C {sg13g2_pr/rppd.sym} 620 -320 0 0 {name=RC w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 620 -320 0 0 {name=RC w=0.5e-6 l=60e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 620 -350 0 0 {name=l17 lab=pbias}
 C {lab_pin.sym} 620 -290 0 0 {name=l18 lab=pcasc}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=MB3A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 -240 0 0 {name=l19 lab=nbias}
-C {lab_pin.sym} 620 -270 0 0 {name=l20 lab=pcasc}
-C {lab_pin.sym} 620 -210 0 0 {name=l21 lab=vss}
-C {lab_pin.sym} 620 -240 0 0 {name=l22 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1A l=1u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -20 100 0 0 {name=l23 lab=vdac}
 C {lab_pin.sym} 20 70 0 0 {name=l24 lab=f1}
@@ -70,7 +55,7 @@ C {lab_pin.sym} 180 100 0 0 {name=l27 lab=vfb}
 C {lab_pin.sym} 220 70 0 0 {name=l28 lab=f2}
 C {lab_pin.sym} 220 130 0 0 {name=l29 lab=s2}
 C {lab_pin.sym} 220 100 0 0 {name=l30 lab=vss}
-C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RD w=0.5e-6 l=25e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 300 0 0 {name=RD w=0.5e-6 l=18.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 100 270 0 0 {name=l31 lab=s1}
 C {lab_pin.sym} 100 330 0 0 {name=l32 lab=s2}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 200 0 0 {name=M3A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -103,12 +88,12 @@ C {lab_pin.sym} 580 100 0 0 {name=l53 lab=pcasc}
 C {lab_pin.sym} 620 70 0 0 {name=l54 lab=f2}
 C {lab_pin.sym} 620 130 0 0 {name=l55 lab=o2}
 C {lab_pin.sym} 620 100 0 0 {name=l56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M9A l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M9A l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 200 0 0 {name=l57 lab=o1}
 C {lab_pin.sym} 420 170 0 0 {name=l58 lab=o1}
 C {lab_pin.sym} 420 230 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 420 200 0 0 {name=l60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M10A l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 200 0 0 {name=M10A l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 200 0 0 {name=l61 lab=o1}
 C {lab_pin.sym} 620 170 0 0 {name=l62 lab=o2}
 C {lab_pin.sym} 620 230 0 0 {name=l63 lab=vss}
@@ -123,22 +108,22 @@ C {lab_pin.sym} 780 0 0 0 {name=l69 lab=pbias}
 C {lab_pin.sym} 820 -30 0 0 {name=l70 lab=vdd}
 C {lab_pin.sym} 820 30 0 0 {name=l71 lab=gate}
 C {lab_pin.sym} 820 0 0 0 {name=l72 lab=vdd}
-C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC1 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 0 0 0 {name=CC1 model=cap_cmim w=20.6u l=20.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -30 0 0 {name=lcc1 lab=gate}
 C {lab_pin.sym} 1000 30 0 0 {name=lcc2 lab=nz}
-C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=CC2 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1060 0 0 0 {name=CC2 model=cap_cmim w=20.6u l=20.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=lcc3 lab=gate}
 C {lab_pin.sym} 1060 30 0 0 {name=lcc4 lab=nz}
-C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=CC3 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1120 0 0 0 {name=CC3 model=cap_cmim w=20.6u l=20.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1120 -30 0 0 {name=lcc5 lab=gate}
 C {lab_pin.sym} 1120 30 0 0 {name=lcc6 lab=nz}
-C {sg13g2_pr/cap_cmim.sym} 1180 0 0 0 {name=CC4 model=cap_cmim w=19.5u l=19.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1180 0 0 0 {name=CC4 model=cap_cmim w=20.6u l=20.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 0 {name=lcc7 lab=gate}
 C {lab_pin.sym} 1180 30 0 0 {name=lcc8 lab=nz}
-C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=RZ w=0.5e-6 l=28.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 100 0 0 {name=RZ w=0.5e-6 l=25.1e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 70 0 0 {name=l75 lab=nz}
 C {lab_pin.sym} 1000 130 0 0 {name=l76 lab=o2}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP l=0.13u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP l=0.13u w=24u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1180 0 0 0 {name=l77 lab=gate}
 C {lab_pin.sym} 1220 -30 0 0 {name=l78 lab=vdd}
 C {lab_pin.sym} 1220 30 0 0 {name=l79 lab=vwl}
@@ -158,7 +143,7 @@ C {lab_pin.sym} 1520 30 0 0 {name=lcl6 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 1580 0 0 0 {name=CL4 model=cap_cmim w=18.25u l=18.25u m=1 spiceprefix=X}
 C {lab_pin.sym} 1580 -30 0 0 {name=lcl7 lab=vwl}
 C {lab_pin.sym} 1580 30 0 0 {name=lcl8 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M14 l=0.13u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M14 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l85 lab=gate}
 C {lab_pin.sym} 1620 -30 0 0 {name=l86 lab=vdd}
 C {lab_pin.sym} 1620 30 0 0 {name=l87 lab=rep}
@@ -228,12 +213,12 @@ C {lab_pin.sym} 580 800 0 0 {name=lu53 lab=pcasc}
 C {lab_pin.sym} 620 770 0 0 {name=lu54 lab=f2}
 C {lab_pin.sym} 620 830 0 0 {name=lu55 lab=o2}
 C {lab_pin.sym} 620 800 0 0 {name=lu56 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M9B l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 900 0 0 {name=M9B l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 900 0 0 {name=lu57 lab=o1}
 C {lab_pin.sym} 420 870 0 0 {name=lu58 lab=o1}
 C {lab_pin.sym} 420 930 0 0 {name=lu59 lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=lu60 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M10B l=2.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=M10B l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 900 0 0 {name=lu61 lab=o1}
 C {lab_pin.sym} 620 870 0 0 {name=lu62 lab=o2}
 C {lab_pin.sym} 620 930 0 0 {name=lu63 lab=vss}
@@ -243,23 +228,76 @@ C {lab_pin.sym} 780 700 0 0 {name=lu69 lab=pbias}
 C {lab_pin.sym} 820 670 0 0 {name=lu70 lab=vdd}
 C {lab_pin.sym} 820 730 0 0 {name=lu71 lab=gate}
 C {lab_pin.sym} 820 700 0 0 {name=lu72 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 320 0 0 {name=MB1B l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 320 0 0 {name=ly9 lab=nbias}
-C {lab_pin.sym} 420 290 0 0 {name=ly10 lab=nbias}
-C {lab_pin.sym} 420 350 0 0 {name=ly11 lab=vss}
-C {lab_pin.sym} 420 320 0 0 {name=ly12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1020 0 0 {name=MB1C l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1020 0 0 {name=lz9 lab=nbias}
-C {lab_pin.sym} 420 990 0 0 {name=lz10 lab=nbias}
-C {lab_pin.sym} 420 1050 0 0 {name=lz11 lab=vss}
-C {lab_pin.sym} 420 1020 0 0 {name=lz12 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=MB3B l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 460 0 0 {name=ly19 lab=nbias}
-C {lab_pin.sym} 620 430 0 0 {name=ly20 lab=pcasc}
-C {lab_pin.sym} 620 490 0 0 {name=ly21 lab=vss}
-C {lab_pin.sym} 620 460 0 0 {name=ly22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 1160 0 0 {name=MB3C l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 1160 0 0 {name=lz19 lab=nbias}
-C {lab_pin.sym} 620 1130 0 0 {name=lz20 lab=pcasc}
-C {lab_pin.sym} 620 1190 0 0 {name=lz21 lab=vss}
-C {lab_pin.sym} 620 1160 0 0 {name=lz22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -400 0 0 {name=MB4 l=2u w=2.67u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 180 -400 0 0 {name=lb1 lab=pbias}
+C {lab_pin.sym} 220 -430 0 0 {name=lb2 lab=vdd}
+C {lab_pin.sym} 220 -370 0 0 {name=lb3 lab=nbias}
+C {lab_pin.sym} 220 -400 0 0 {name=lb4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -380 0 0 {name=MN2A l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -380 0 0 {name=lb5 lab=nbias}
+C {lab_pin.sym} 820 -410 0 0 {name=lb6 lab=pcasc}
+C {lab_pin.sym} 820 -350 0 0 {name=lb7 lab=nrs}
+C {lab_pin.sym} 820 -380 0 0 {name=lb8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 -380 0 0 {name=MN2B l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 -380 0 0 {name=lb9 lab=nbias}
+C {lab_pin.sym} 1020 -410 0 0 {name=lb10 lab=pcasc}
+C {lab_pin.sym} 1020 -350 0 0 {name=lb11 lab=nrs}
+C {lab_pin.sym} 1020 -380 0 0 {name=lb12 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -380 0 0 {name=MN2C l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -380 0 0 {name=lb13 lab=nbias}
+C {lab_pin.sym} 1220 -410 0 0 {name=lb14 lab=pcasc}
+C {lab_pin.sym} 1220 -350 0 0 {name=lb15 lab=nrs}
+C {lab_pin.sym} 1220 -380 0 0 {name=lb16 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -380 0 0 {name=MN2D l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 -380 0 0 {name=lb17 lab=nbias}
+C {lab_pin.sym} 1420 -410 0 0 {name=lb18 lab=pcasc}
+C {lab_pin.sym} 1420 -350 0 0 {name=lb19 lab=nrs}
+C {lab_pin.sym} 1420 -380 0 0 {name=lb20 lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 -380 0 0 {name=RS w=0.5e-6 l=45e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1800 -410 0 0 {name=lb21 lab=nrs}
+C {lab_pin.sym} 1800 -350 0 0 {name=lb22 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -240 0 0 {name=MS1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 -240 0 0 {name=lb23 lab=vss}
+C {lab_pin.sym} 20 -270 0 0 {name=lb24 lab=vdd}
+C {lab_pin.sym} 20 -210 0 0 {name=lb25 lab=st}
+C {lab_pin.sym} 20 -240 0 0 {name=lb26 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -240 0 0 {name=MS2 l=6u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 180 -240 0 0 {name=lb27 lab=nbias}
+C {lab_pin.sym} 220 -270 0 0 {name=lb28 lab=st}
+C {lab_pin.sym} 220 -210 0 0 {name=lb29 lab=vss}
+C {lab_pin.sym} 220 -240 0 0 {name=lb30 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 -240 0 0 {name=MS3 l=1u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 -240 0 0 {name=lb31 lab=st}
+C {lab_pin.sym} 420 -270 0 0 {name=lb32 lab=pbias}
+C {lab_pin.sym} 420 -210 0 0 {name=lb33 lab=vss}
+C {lab_pin.sym} 420 -240 0 0 {name=lb34 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -240 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1380 -240 0 0 {name=lb35 lab=st}
+C {lab_pin.sym} 1420 -270 0 0 {name=lb36 lab=vdd}
+C {lab_pin.sym} 1420 -210 0 0 {name=lb37 lab=stb}
+C {lab_pin.sym} 1420 -240 0 0 {name=lb38 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 -240 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1580 -240 0 0 {name=lb39 lab=st}
+C {lab_pin.sym} 1620 -270 0 0 {name=lb40 lab=stb}
+C {lab_pin.sym} 1620 -210 0 0 {name=lb41 lab=vss}
+C {lab_pin.sym} 1620 -240 0 0 {name=lb42 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -240 0 0 {name=MS4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 -240 0 0 {name=lb43 lab=stb}
+C {lab_pin.sym} 1020 -270 0 0 {name=lb44 lab=vdd}
+C {lab_pin.sym} 1020 -210 0 0 {name=lb45 lab=gate}
+C {lab_pin.sym} 1020 -240 0 0 {name=lb46 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -240 0 0 {name=MS7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -240 0 0 {name=lb47 lab=st}
+C {lab_pin.sym} 1220 -270 0 0 {name=lb48 lab=o2}
+C {lab_pin.sym} 1220 -210 0 0 {name=lb49 lab=vss}
+C {lab_pin.sym} 1220 -240 0 0 {name=lb50 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -240 0 0 {name=MS8 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -240 0 0 {name=lb51 lab=st}
+C {lab_pin.sym} 620 -270 0 0 {name=lb52 lab=vdd}
+C {lab_pin.sym} 620 -210 0 0 {name=lb53 lab=vdd}
+C {lab_pin.sym} 620 -240 0 0 {name=lb54 lab=vdd}
+T {start-up} -40 -300 0 0 0.3 0.3 {}
+T {st follows vdd through ms8 (a 2u x 2u gate) and ms1 while the core is dead, and ms3 pulls pbias down until ms2 sees nbias} 400 -300 0 0 0.15 0.15 {}
+T {while st is high ms4 holds the pass gate at vdd and ms7 holds o2 low, so vwl stays low and the gate slews down under the loop once the core runs} 400 -285 0 0 0.15 0.15 {}
+T {without the hold the gate sat near 0.2 V after the supply ramp and crawled up at 1 mV/ns, 574 ns at ff, 85 C, 1.08 V} 400 -270 0 0 0.15 0.15 {}
+T {ms1 0.15u x 10u, about 0.5 uA, the start-up's only current once the core runs; ms3 0.3u x 1u, so the core does not overshoot far} 400 -255 0 0 0.15 0.15 {}
