@@ -192,9 +192,8 @@ extracted), against 106.5 uA with the resistor bias it replaced.
      - 4.43 mV (ss_cold)
      - own row 5 mV
 
-The figures of this table come from single-bench runs of this work on the
-drawn regulator (``signoff sim`` of the loop, step, startup and levels benches,
-2026-12-24 06:05 to 06:25 UTC). The crossings are ss at -40 C and 1.32 V, ff
+The figures of this table come from the clean-clone sign-off named under
+Results (the five corners, the crossings and the levels configurations). The crossings are ss at -40 C and 1.32 V, ff
 at 85 C and 1.08 V, ss at -40 C and 1.08 V with bcs passives, ff at 85 C and
 1.32 V with wcs passives, and tt with wcs and with bcs passives.
 
@@ -302,7 +301,7 @@ Results
 -------
 
 Every figure below comes from the clean-clone sign-off run of 2026-12-24
-started 01:44 UTC (commit 56a9a8e). wl_regulator, wl_dac and row_driver ran
+started 06:22 UTC (commit a9bb979). wl_regulator, wl_dac and row_driver ran
 on their extracted layouts (capacitance only), every other cell on its
 schematic with the wire loads of spice/array.spice and spice/macro.spice.
 The rows of the first table are transistor figures at the five corners of
@@ -329,101 +328,101 @@ transistor read at the code that the model's own search chose.
    * - code chosen by the search
      - 
      - 8
-     - 10
+     - 9
      - 6
      - 12
      - 4
    * - read access (ns)
      - at most 4.0
      - 1.48
-     - 2.27
-     - 1.10
+     - 2.30
+     - 1.11
      - 1.16
      - 1.92
    * - search (cycles after reset)
      - at most 64
      - 48
-     - 51
+     - 48
      - 48
      - 51
      - 48
    * - supply current, reads and writes at 100 MHz (uA)
      - at most 500
-     - 404.0
+     - 427.7
      - 
      - 
      - 
      - 
    * - chosen level above the minimum writing level (mV)
      - 40 to 120
-     - 62.9
-     - 76.0
-     - 61.9
-     - 57.5
-     - 60.0
+     - 66.0
+     - 56.2
+     - 61.4
+     - 60.7
+     - 66.4
    * - largest step between codes (mV)
      - at most 25
      - 23.77
      - 24.01
-     - 23.51
+     - 23.52
      - 23.54
-     - 24.00
+     - 24.37
    * - minimum writing level above code 0 (mV)
      - at least 0
-     - 127.2
-     - 164.1
-     - 79.1
-     - 224.9
-     - 36.0
+     - 124.2
+     - 160.0
+     - 79.7
+     - 221.7
+     - 29.6
    * - code 15 above the minimum writing level (mV)
      - at least 0
-     - 229.3
-     - 196.0
-     - 273.5
-     - 128.1
-     - 324.0
+     - 232.4
+     - 200.2
+     - 273.1
+     - 131.3
+     - 331.2
    * - supply above code 15 (mV)
      - at least 50
-     - 198.4
-     - 69.7
-     - 325.7
-     - 328.9
-     - 67.9
+     - 199.4
+     - 70.2
+     - 328.1
+     - 329.9
+     - 68.0
    * - regulator phase margin (degrees)
      - at least 55
-     - 61.8
-     - 62.5
-     - 59.3
-     - 57.5
-     - 57.9
+     - 67.3
+     - 67.0
+     - 59.2
+     - 62.3
+     - 67.9
    * - regulator settling after a one-code step (ns)
      - at most 20
-     - 11.1
-     - 11.5
-     - 10.9
-     - 7.9
-     - 15.2
+     - 8.2
+     - 9.4
+     - 7.4
+     - 7.1
+     - 9.5
    * - regulator start-up after the supply ramp (ns)
      - at most 500
-     - 231.2
-     - 194.6
-     - 229.7
-     - 200.7
-     - 462.7
+     - 177.5
+     - 240.9
+     - 135.4
+     - 126.7
+     - 274.7
    * - regulator within 2 mV after four codes up (ns)
      - at most 70
-     - 21.2
-     - 44.5
-     - 27.7
-     - 28.1
-     - 36.3
+     - 8.9
+     - 40.8
+     - 8.0
+     - 21.0
+     - 27.0
    * - model read access against the transistors (%)
      - at most 10
-     - 0.40
-     - 0.89
-     - 0.19
-     - 0.25
-     - 0.50
+     - 0.45
+     - 0.95
+     - 0.01
+     - 0.54
+     - 0.38
 
 Some rows are taken at one corner or from one run of their own.
 
@@ -437,17 +436,17 @@ Some rows are taken at one corner or from one run of their own.
      - Source
    * - read SNM at the chosen level, mean less 3 sigma
      - at least 90 mV
-     - 197.9 mV over 16 samples
+     - 200.3 mV over 16 samples
      - fs_hot
      - transistors
    * - regulator input offset, one sigma of 16 samples
      - at most 5 mV
-     - 2.86 mV
-     - sf_cold
+     - 4.43 mV
+     - ss_cold
      - transistors
    * - supply above code 15, every sample
      - at least 50 mV
-     - 67.9 mV
+     - 61.5 mV
      - ss_cold
      - transistors
    * - failures of the logic bench
@@ -484,9 +483,11 @@ traffic, resets at every half cycle of a re-run and recal during a user
 access. Two further search cases, whose reads end after the falling edge,
 run on a behavioural array in the unit tests. The supply current leaves out
 lunwl_ctrl, which the flow puts at 3.09 mW at 100 MHz with its default
-switching activity. The start-up of the regulator at ff, 85 C and 1.08 V, a
-crossing of the ranges that the five corners leave out, takes 573.5 ns on
-the schematic and is not yet within the 500 ns.
+switching activity. The regulator's own margin rows (phase margin at least
+60 degrees, one-code settling at most 10 ns, start-up at most 400 ns) run at
+the five corners and at the six crossings of the ranges; they hold
+everywhere save the phase margin at ff_hot, 59.2 degrees, which stands in
+signoff/pending.
 
 .. figure:: img/search_tt.png
 
@@ -534,10 +535,12 @@ of spice/array.spice and spice/macro.spice.
      - Size
      - Matching
    * - wl_regulator
-     - 87 um by 151 um
+     - 87 um by 152 um
      - input pair, tails, folding sources, cascodes and mirror as ABBA halves
-       with dummies at both ends; CC and CL as four equal cmim units each;
-       pass device in one row of fingers with its gate fed from both ends
+       with dummies at both ends; the constant-gm core's one unit between
+       its four in one row with the tails' unit; CC and CL as four equal
+       cmim units each; pass device in one row of fingers with its gate fed
+       from both ends
    * - wl_dac
      - 60.3 um by 34.8 um
      - 42 equal rppd units in one row, a dummy unit at each end, taps on the

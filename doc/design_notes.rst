@@ -629,47 +629,49 @@ Simulation rate
    UTC).
 
 CPU time of each bench
-   The clean-clone sign-off of 2026-12-24 started 01:44 UTC (commit
-   56a9a8e, the three drawn blocks extracted, nothing else running on the
-   8 cores) gave the minutes below, each the time from the first to the last
-   file of a one-thread run, summed over the bench's runs (``python3
-   benches/record.py --minutes build/signoff/lunwl_selftrim``; the flow
-   bench runs two threads). The run of 2026-12-23 started 20:07 UTC (commit
-   7bb637b, before the logic bench) is given beside it.
+   The clean-clone sign-off of 2026-12-24 started 06:22 UTC (commit a9bb979,
+   the constant-gm regulator, the crossings configuration and the rows bench,
+   nothing else running on the 8 cores) gave the minutes below, each the time
+   from the first to the last file of a one-thread run, summed over the
+   bench's runs (``python3 benches/record.py --minutes
+   build/signoff/lunwl_selftrim``; the flow bench runs two threads). The run
+   started 01:44 UTC (commit 56a9a8e) is given beside it.
 
    ========= ===== ================== ==================
-   Bench     Runs  Minutes, 01:44 UTC Minutes, 20:07 UTC
+   Bench     Runs  Minutes, 06:22 UTC Minutes, 01:44 UTC
    ========= ===== ================== ==================
-   pattern   5     133.1              150.7
-   rsnm      16    88.1               102.4
-   trim      5     58.1               64.6
-   model     5     16.0               17.3
-   step      5     13.6               16.3
-   flow      1     5.6                5.9
-   startup   5     5.4                6.1
-   standby   1     4.0                4.2
-   logic     1     2.5                not built
-   loop      5     0.4                0.5
-   total     49    326.7              368.1
+   pattern   5     176.6              133.1
+   rsnm      16    106.9              88.1
+   trim      5     86.6               58.1
+   model     5     20.2               16.0
+   step      5     15.1               13.6
+   rows      1     9.3                not built
+   flow      1     6.7                5.6
+   startup   5     6.1                5.4
+   standby   1     4.8                4.0
+   logic     1     3.3                2.5
+   loop      5     0.5                0.4
+   total     50    436.0              326.7
    ========= ===== ================== ==================
 
-   The planted faults then took 23.0 minutes (dead address, the pattern
-   bench at tt), 14.9 (replica length, the model bench at five corners)
-   and 2.3 (one guard step, the logic bench), side by side. With eight
-   runs side by side a run takes longer than alone: the trim search at tt
-   took 5.9 minutes alone. The same benches at the same corners took 12 %
-   less CPU time in the later run, although no deck of theirs changed and
-   every figure came out the same; the cause was not looked into. The spec
-   check took 44 minutes and the faults 23, and the whole ``.ci/run`` took
-   67.2 minutes against the aim of 60, so this stands in signoff/pending.
-   Three attempts were made: the trim search moved to the monitor slice with fewer
-   write trials (V5), KLU with a 2 ns step limit (solver and step limit,
-   below), and the idle rows of the slice merged with the five
-   configurations signed off side by side (idle rows of the monitor slice
-   merged, below). The sum of the runs over 8 cores with the pattern run of
-   the dead-address fault after it sets about 64 minutes. The pattern deck
-   at five corners, the 16 rsnm searches (both locked) and that fault are
-   what is left.
+   Beside them the crossings configuration ran 18 runs (step 54.0, startup
+   19.1 and loop 2.9 minutes) and the levels configuration 32 runs (36.3
+   minutes), both in the first quarter of the run. The spec check of the
+   macro took 62 minutes and the planted faults 10 (the dead address now on
+   the rows bench, the replica fault on the model bench at five corners set
+   it), and the whole ``.ci/run`` took 71.8 minutes against the aim of 60,
+   so this stands in signoff/pending. Every bench that did not change took
+   20 to 33 % longer a run than at 01:44 UTC, because the crossings and
+   levels runs kept more than eight runs going at once early in the check;
+   the trim bench took 49 % longer, since its write trials now run on the
+   whole IP (trim bench on one die, below). Three attempts were made before:
+   the trim search moved to the monitor slice with fewer write trials (V5),
+   KLU with a 2 ns step limit (solver and step limit, below), and the idle
+   rows of the slice merged with the five configurations signed off side
+   by side (idle rows of the monitor slice merged, below). Moving the dead
+   address to the rows bench took 13 minutes off the faults. The pattern
+   deck at five corners and the 16 rsnm searches (both locked) are what is
+   left.
 
 Solver of the rows bench
    The rows deck with gear, the 2 ns step limit and the default reltol

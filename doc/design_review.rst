@@ -375,7 +375,10 @@ review. Figures name their runs, which are described in the design notes.
      - The fault is aimed at the rows bench (the macro alone, every row
        written with its own word and read back at code 12, 4.3 CPU-minutes
        at tt), which misses 32 bits with the fault; function_tt stays on
-       the pattern bench.
+       the pattern bench. The faults then took 10 minutes in place of 23,
+       but the whole run took 71.8 minutes, with the crossings added
+       (clean-clone sign-off of 2026-12-24 started 06:22 UTC), so the wall
+       time is not closed (signoff/pending).
      - rows_tt row, faults check, CI wall time
    * - W8
      - Under mismatch the trim bench searched on the whole IP and bisected

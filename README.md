@@ -26,7 +26,7 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` (which runs
-`make check`) on commit 56a9a8e, started 2026-12-24 01:44 UTC with the locked
+`make check`) on commit a9bb979, started 2026-12-24 06:22 UTC with the locked
 limits beside it. wl_regulator, wl_dac and row_driver ran on their extracted
 layouts (capacitance only), every other cell on its schematic with the wire
 loads of `spice/array.spice` and `spice/macro.spice`. The benches that run
@@ -38,28 +38,35 @@ lunwl_ctrl routed by the kit's OpenROAD flow.
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
 | function_tt, pattern | 512 bits | 512 bits at every corner | all | transistors |
-| access | at most 4.0 ns | 2.27 ns | ss_cold | transistors |
-| search | at most 64 cycles | 51 cycles | ss_cold | transistors |
-| supply_current | at most 500 uA | 404.0 uA, lunwl_ctrl excluded (a) | tt | transistors |
-| level_margin | 40 to 120 mV | 57.5 mV (greatest 76.0) | sf_cold | transistors |
-| step_size | at most 25 mV | 24.01 mV | ss_cold | transistors |
-| span_low | at least 0 mV | 36.0 mV | fs_hot | transistors |
-| span_high | at least 0 mV | 128.1 mV | sf_cold | transistors |
-| headroom | at least 50 mV | 67.9 mV | fs_hot | transistors |
-| rsnm | at least 90 mV, mean less 3 sigma | 197.9 mV over 16 samples | fs_hot | transistors |
-| loop_pm | at least 55 degrees | 57.5 degrees | sf_cold | transistors |
-| step_settle | at most 20 ns | 15.2 ns | fs_hot | transistors |
-| startup | at most 500 ns | 462.7 ns | fs_hot | transistors |
-| upward_settle (own row) | at most 70 ns | 44.5 ns | ss_cold | transistors |
-| model_access | at most 10 % | 0.89 % | ss_cold | model against transistors |
+| access | at most 4.0 ns | 2.30 ns | ss_cold | transistors |
+| search | at most 64 cycles | 51 cycles | sf_cold | transistors |
+| supply_current | at most 500 uA | 427.7 uA, lunwl_ctrl excluded (a) | tt | transistors |
+| level_margin | 40 to 120 mV | 56.2 mV (greatest 66.4) | ss_cold | transistors |
+| step_size | at most 25 mV | 24.37 mV | fs_hot | transistors |
+| span_low | at least 0 mV | 29.6 mV | fs_hot | transistors |
+| span_high | at least 0 mV | 131.3 mV | sf_cold | transistors |
+| headroom | at least 50 mV | 68.0 mV | fs_hot | transistors |
+| rsnm | at least 90 mV, mean less 3 sigma | 200.3 mV over 16 samples | fs_hot | transistors |
+| loop_pm | at least 55 degrees | 59.2 degrees | ff_hot | transistors |
+| step_settle | at most 20 ns | 9.46 ns | fs_hot | transistors |
+| startup | at most 500 ns | 274.7 ns | fs_hot | transistors |
+| upward_settle (own row) | at most 70 ns | 40.8 ns | ss_cold | transistors |
+| pm_margin (own row) | at least 60 degrees | 59.2 degrees (missed, pending) | ff_hot | transistors |
+| settle_margin (own row) | at most 10 ns | 9.46 ns | fs_hot | transistors |
+| startup_margin (own row) | at most 400 ns | 274.7 ns | fs_hot | transistors |
+| rows_tt (own row) | 256 bits | 256 bits | tt | transistors |
+| model_access | at most 10 % | 0.95 % | ss_cold | model against transistors |
 | flow_violations | 0 | 0 (b) | | flow |
 | flow_slack_slow | at least 0 ns | 0.371 ns | slow Liberty, 5 % derate | flow |
 | flow_slack_fast | at least 0 ns | 0.125 ns | fast Liberty, 5 % derate | flow |
 | logic_bench | 0 failures | 0 (d) | tt parameters | logic around the model |
 | logic_reset | 0 unknown outputs | 0 | tt parameters | logic around the model |
 | leakage (stretch) | at most 200 pA | 6087 pA (missed) | ff_hot | transistors |
-| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 2.86 mV (c) | sf_cold | transistors |
-| levels_headroom (own row) | at least 50 mV, every sample | 67.9 mV (c) | ss_cold | transistors |
+| levels_offset (own row) | at most 5 mV, one sigma of 16 samples | 4.43 mV (c) | ss_cold | transistors |
+| levels_headroom (own row) | at least 50 mV, every sample | 61.5 mV (c) | ss_cold | transistors |
+| crossing_pm (own row) | at least 60 degrees | 62.0 degrees (e) | ss, -40 C, 1.32 V | transistors |
+| crossing_settle (own row) | at most 10 ns | 9.57 ns (e) | ff, 85 C, 1.32 V, wcs | transistors |
+| crossing_startup (own row) | at most 400 ns | 226.0 ns (e) | ff, 85 C, 1.08 V | transistors |
 
 (a) lunwl_ctrl draws no current in ngspice. The flow reports 3.09 mW for it
 at 100 MHz with OpenSTA's default switching activity, about 2.6 mA at 1.2 V,
@@ -71,7 +78,10 @@ signoff/lunwl_selftrim_levels.toml` in the same run, 16 samples at ss_cold
 and sf_cold. (d) 22 search cases and 12 field re-run cases of `tests/cases`,
 the model's parameters from block runs at tt in the same bench; the two
 search cases whose reads end after the falling edge run on the behavioural
-array of the unit tests alone.
+array of the unit tests alone. (e) From `signoff run
+signoff/lunwl_selftrim_crossings.toml` in the same run, the regulator's loop,
+step and startup benches at the six crossings of the supply, temperature and
+passive ranges that the five corners leave out.
 
 The three drawn blocks passed DRC (the kit's KLayout deck), LVS and
 extraction in the same run, each with its own row on the block alone,
@@ -79,24 +89,26 @@ extracted:
 
 | Block | Row | Limit | Worst figure | Where |
 |---|---|---|---|---|
-| wl_regulator | regulator_pm, fixed load | at least 55 degrees | 56.2 degrees | sf_cold |
+| wl_regulator | regulator_pm, fixed load | at least 60 degrees | 61.1 degrees | sf_cold |
 | wl_dac | dac_step, largest step of the 16 codes | at most 25 mV | 24.03 mV | ss_cold |
 | row_driver | wl_rise, to 90 % of the code 7 level | at most 0.5 ns | 0.386 ns | ss_cold |
 
-Four planted faults are run: a dead address line (must fail function_tt),
-the word-line driver's drain left off the word line in the row driver's
-layout (must fail LVS), the replica column's access device drawn with the
-pull-ups' 3 um length (must fail model_access), and lunwl_ctrl keeping one
-guard step in place of two (must fail logic_bench). All four were caught.
-`.ci/run` passed with SIGNOFF PASS for all five configurations. The stretch
-row is printed as missed and gates nothing, and the rows of `signoff/pending`
-are the project's own open items (records, crossings of the ranges, CI time
-and the logic's power), which signoff does not judge. The whole run took 67.2 minutes
-on 8 cores with nothing else running: 44 minutes of spec check (its runs sum
-to 327 CPU-minutes), then 23 minutes of planted faults side by side, set by
-the dead address's pattern run at tt.
+Five planted faults are run: a dead address line (must fail rows_tt), the
+word-line driver's drain left off the word line in the row driver's layout
+(must fail LVS), the replica column's access device drawn with the pull-ups'
+3 um length (must fail model_access), lunwl_ctrl keeping one guard step in
+place of two (must fail logic_bench), and the regulator's start-up sense
+device left out (must fail startup). All five were caught. `.ci/run` passed
+(exit 0) with SIGNOFF PASS for five of the six configurations and SIGNOFF
+OPEN for lunwl_selftrim, whose only failing row, the regulator's own
+pm_margin at ff_hot, stands in `signoff/pending`. The stretch row is printed
+as missed and gates nothing, and the other rows of `signoff/pending` are the
+project's own open items (records, CI time and the logic's power), which
+signoff does not judge. The whole run took 71.8 minutes on 8 cores with
+nothing else running: 62 minutes of spec check (its runs sum to 436
+CPU-minutes), then 10 minutes of planted faults side by side.
 
-The search chose code 8 at tt, 10 at ss_cold, 6 at ff_hot, 12 at sf_cold and
+The search chose code 8 at tt, 9 at ss_cold, 6 at ff_hot, 12 at sf_cold and
 4 at fs_hot in the pattern bench, with no flag raised. Rows not met and parts
 not built stand in `signoff/pending`, which CI prints.
 
