@@ -552,8 +552,28 @@ Margin under mismatch
    ``make margin-yield`` runs the trim bench with 8 fixed-seed samples at
    sf_cold and 8 at fs_hot (records/margin_yield.toml, drawn blocks
    extracted), each sample's search, trials and ladder on one die (trim
-   bench on one die, below), and tables the margins. It has not been run
-   yet on the constant-gm regulator, so no record stands.
+   bench on one die, below), and tables the margins. ``make margin-yield
+   JOBS=8`` on commit 8e0d738 (2026-12-24, started 07:39 UTC, constant-gm
+   regulator, three blocks extracted, 50 minutes on 8 cores) gave every
+   margin between 40 and 120 mV, with no flag and no miss:
+
+   ========= ================== =============== ============
+   Corner    Codes (samples)    W (mV)          Margin (mV)
+   ========= ================== =============== ============
+   sf_cold   13 (6), 14 (2)     884.6 to 908.1  46.0 to 64.4
+   fs_hot    5 (2), 6 (5), 7    709.3 to 739.8  52.4 to 71.4
+   ========= ================== =============== ============
+
+   The least margins were sf_cold sample 3 (46.0 mV, code 13) and fs_hot
+   sample 8 (52.4 mV, code 5). sf_cold sample 5's search stopped on the time
+   step and ran through on its retry with reltol 1e-4. Every sample's 1942
+   drawn values agreed between its search, trial and ladder decks. In the
+   same run the largest step between codes, taken from the levels deck of
+   each sample, was 25.14 and 25.48 mV in fs_hot samples 2 and 7, over the
+   25 mV of the step_size row, which holds on nominal devices (24.37 mV at
+   fs_hot): at vref 1.010 V the nominal step is 24.05 mV, and the string's
+   and the transmission gates' mismatch adds the rest. This stands in
+   signoff/pending.
 
 Row driver
 ----------

@@ -393,8 +393,8 @@ review. Figures name their runs, which are described in the design notes.
        independent draw, since it stands for a cell that played no part in
        choosing the level.
      - unit tests of the deck edit and the die check; ``make margin-yield``
-       (8 samples at sf_cold and 8 at fs_hot), not yet recorded on the new
-       regulator (signoff/pending)
+       (8 samples at sf_cold and 8 at fs_hot, run of 2026-12-24 07:39 UTC):
+       every margin from 46.0 to 71.4 mV, no flag
    * - S5
      - A bias taken from vref through rppd would add at least 6 uA to the
        string's 7.5 uA, over the vref port's 10 uA.
