@@ -221,12 +221,15 @@ Start-up on the resistor bias
    vdd, and afterwards the OTA sees only the 66 mV between vdd and the code
    15 level. The degenerated pair then gives about 2 uA, and the gate crawls
    up through the 2.3 pF Miller capacitor at about 1 mV/ns. The bias current
-   itself moved little (6.1 uA at tt, 5.6 uA at that crossing).
+   itself moved little (6.1 uA at tt, 5.6 uA at that crossing). These come
+   from a copy of the startup deck with the inner nodes saved and from
+   operating points, schematic regulator, run with ``signoff sim`` on
+   2026-12-24 between 04:25 and 04:35 UTC.
 
 Constant-gm bias and start-up hold
    The bias is now a constant-gm core (mb1, one 4.5 um by 6 um unit, against
-   mn2, four, with rs of 45 um), 3.2 uA at tt, 2.0 uA at ss_cold and 4.0 uA
-   at ff, 85 C. A start-up node st is held high by a 2 um by 2 um gate to
+   mn2, four, with rs of 45 um), 4.2 uA at tt, 2.6 uA at ss_cold and 5.1 uA
+   at ff, 85 C, 1.08 V (schematic operating points). A start-up node st is held high by a 2 um by 2 um gate to
    vdd and a 0.5 uA pull-up while the core is dead, and ms3 pulls pbias
    down until ms2 sees nbias. While st is high, ms4 holds the pass gate at
    vdd and ms7 holds o2 low. vwl then stays low during the ramp and the gate
@@ -237,7 +240,11 @@ Constant-gm bias and start-up hold
    released and the crawl came back; both were changed before the sizes
    above. The start-up bench now measures against the code 15 tap, so a
    level that never comes up fails the row: with ms2 left out it printed
-   698.95 ns and a level 999 mV short (planted fault, below).
+   698.95 ns and a level 999 mV short (planted fault, below). The start-up
+   variants were run on candidate schematic netlists with ``signoff sim``
+   (2026-12-24, 04:50 to 05:20 UTC); the final figures are those of the
+   clean-clone sign-off started 06:22 UTC, extracted: 274.7 ns at fs_hot and
+   226.0 ns at ff, 85 C, 1.08 V.
 
 Phase margin and settling on the extracted regulator
    With the constant-gm core the crossover no longer falls at low supply,
@@ -257,18 +264,27 @@ Phase margin and settling on the extracted regulator
    cold corners only: 2.5 to 5 degrees more there, 0.3 ns more settling),
    and a larger RZ (more crossover, less margin). The pass device is now
    24 um; it still regulates at code 15 at ss_cold with 70 mV of headroom.
+   These variants ran as ``signoff sim`` of the loop, step and pm benches on
+   candidate and edited extracted netlists (2026-12-24, 04:45 to 06:05
+   UTC). In the clean-clone sign-off started 06:22 UTC, extracted, the loop
+   kept at least 62.0 degrees everywhere but ff_hot, where code 0 has 59.2
+   degrees, short of the regulator's own 60 degree row (signoff/pending),
+   and the one-code settling was at most 9.57 ns.
 
 Offset of the 1 um mirror
    The shorter mirror raised the offset. The levels configuration with the
    24 um pass device gave 5.05 mV one sigma at ss_cold (16 samples,
-   extracted, n - 1), over the 5 mV row. The tails' mismatch reaches the
+   extracted, n - 1), over the 5 mV row (levels configuration, run of 2026-12-24 05:40 UTC). The tails' mismatch reaches the
    input through RD, and the mirror's through the pair's transconductance,
    so RD was cut from 25 um to 18.8 um, CC raised from four 19.5 um units to
    four 20.6 um units and RZ cut from 28.2 um to 25.1 um to keep the
    crossover and the zero where they were. The same extracted netlist with
    these sizes gave 3.7 mV on the same dies (first 7 samples) and a
    crossover within 2 % of before. RD at half (12.5 um) gave 3.55 mV but
-   cost a degree at ff_hot and 1 ns of settling.
+   cost a degree at ff_hot and 1 ns of settling. With the layout drawn again
+   to these sizes the devices draw other numbers, and the levels
+   configuration gave 4.43 mV at ss_cold and 4.38 mV at sf_cold
+   (clean-clone sign-off started 06:22 UTC, extracted).
 
 Bit cell and code range
 -----------------------

@@ -5,20 +5,20 @@ V {}
 S {}
 E {}
 T {bias} -40 -500 0 0 0.3 0.3 {}
-T {constant-gm core: mb1 one 4.5u x 6u unit against mn2 four, rs 45 um (23 kOhm), about 3.2 uA at tt, 2.0 at ss_cold and 4.0 at ff, 85 C} -40 -470 0 0 0.15 0.15 {}
+T {constant-gm core: mb1 one 4.5u x 6u unit against mn2 four, rs 45 um (23 kOhm), 4.2 uA at tt, 2.6 at ss_cold, 5.1 at ff, 85 C, 1.08 V} -40 -470 0 0 0.15 0.15 {}
 T {the current rises with temperature and not with vdd, so the pair's gm and the crossover hold over the corners} -40 -450 0 0 0.15 0.15 {}
 T {pmos unit and cascode bias: rc lowers the cascode gate so the folding sources keep about 0.1 V} 600 -470 0 0 0.15 0.15 {}
-T {mb2, mb4 2.67u x 2u, a third of m12's halves; rc 60 um drops about 0.1 V at the core current} 600 -450 0 0 0.15 0.15 {}
+T {mb2, mb4 2.67u x 2u, a third of m12's halves; rc 60 um drops 86 to 175 mV over the corners at the core current} 600 -450 0 0 0.15 0.15 {}
 T {input pair, folded} -40 -100 0 0 0.3 0.3 {}
-T {split tails with rd (about 9.7 kOhm) between the sources: gm about 90 uS with no dc drop, so the pair works from 0.64 V} -40 -70 0 0 0.15 0.15 {}
+T {split tails with rd (about 9.7 kOhm) between the sources: gm set mostly by rd, with no dc drop, so the pair works from 0.64 V} -40 -70 0 0 0.15 0.15 {}
 T {folded drains sit about 0.1 V under vdd, so the pair also works at 1.01 V in with 1.08 V supply} -40 -50 0 0 0.15 0.15 {}
 T {offset about 3 mV one sigma, set by gate area; the terms below are one device's share at tt} -40 -30 0 0 0.15 0.15 {}
 T {m1, m2 two 6u x 1u halves each: 1.1 mV, narrow enough to keep the drain load on f1 and f2 small} -40 -10 0 0 0.15 0.15 {}
 T {m3, m4 two 4.5u x 6u halves and m5, m6 two 9u x 3u halves: long gates, so each current source adds 0.2 to 0.4 mV} -40 10 0 0 0.15 0.15 {}
-T {m9, m10 two 0.5u x 1u halves: the largest term, about 3 mV; with 2.5u the o1 pole cost 3 degrees at the crossover} -40 30 0 0 0.15 0.15 {}
+T {m9, m10 two 0.5u x 1u halves: the largest term; with 2.5u the o1 pole cost 3 to 5 degrees at the crossover (schematic)} -40 30 0 0 0.15 0.15 {}
 T {matched devices are drawn as two halves (ABBA) and kept as halves here, because the model gives a 4.5u finger 18 % less current per um than a 9u one} -40 50 0 0 0.15 0.15 {}
 T {second stage and compensation} 800 -100 0 0 0.3 0.3 {}
-T {cc four 20.6 um units (2.6 pF) and rz 13 kOhm from the broken-loop ac, extracted: zero near 5 MHz, on the vwl pole, crossover 7 to 50 MHz} 800 -70 0 0 0.15 0.15 {}
+T {cc four 20.6 um units (2.6 pF) and rz 13 kOhm from the broken-loop ac, extracted: zero near 5 MHz, on the vwl pole, crossover 4 to 50 MHz} 800 -70 0 0 0.15 0.15 {}
 T {the zero must sit on the vwl pole (gds of pass and rl over cl): either way a 40 ns tail spoils the 2 mV settling} 800 -50 0 0 0.15 0.15 {}
 T {m11 2.5u x 0.5u keeps o2 light, so rz can be large without a pole near the crossover} 800 -30 0 0 0.15 0.15 {}
 T {a wider m11 sits o2 near its floor at fs_hot, and the start-up there passes 500 ns} 800 -10 0 0 0.15 0.15 {}
@@ -28,7 +28,7 @@ T {(1.32 V, cold, code 15) a crossover near 58 MHz and 56 degrees extracted} 120
 T {rl 20 kOhm rppd bleed, 32 to 50 uA over the codes: with the pass gds it sets the vwl pole near 5 MHz and follows rz over the resistor corner} 1200 -50 0 0 0.15 0.15 {}
 T {cl four 18.25 um units of cmim (2 pF): the selected and the replica word line droop vwl by 30 to 35 mV} 1200 -30 0 0 0.15 0.15 {}
 T {downward-step sink} 1600 -100 0 0 0.3 0.3 {}
-T {m14 copies 1/8 of the pass current against about 2.4 uA from m17; when the loop shuts the pass} 1600 -70 0 0 0.15 0.15 {}
+T {m14 copies 1/8 of the pass current against 3.2 uA from m17 at tt; when the loop shuts the pass} 1600 -70 0 0 0.15 0.15 {}
 T {(below about 10 uA) sinkg rises and m18 pulls vwl down, so an 8-code step slews in a few ns} 1600 -50 0 0 0.15 0.15 {}
 T {off in steady state, where the pass carries at least the bleed} 1600 -30 0 0 0.15 0.15 {}
 T {m15, m16 1u x 1u: long mirror, so the copy current reaches sinkg without offset} 1600 -10 0 0 0.15 0.15 {}

@@ -132,7 +132,7 @@ Two commands do all set-up on a fresh machine:
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in `signoff/` and prints `signoff/pending` (this is what CI runs) |
 
 `signoff sim signoff/lunwl_selftrim.toml BENCH --corner CORNER` runs one bench
-at one corner while working. A whole `make check` runs about 80 bench runs and five planted faults on
+at one corner while working. A whole `make check` runs about 115 bench runs and five planted faults on
 8 cores, the six configurations side by side (see the design notes for its
 time). The records outside CI are made by `make crossings`, `make write-yield`
 and `make margin-yield`.
