@@ -77,7 +77,7 @@ layout-png: layout
 # records outside CI, each run with every core; results go into the design notes
 JOBS ?= 8
 crossings: all
-	signoff sim records/crossings.toml loop step startup levels write_trial -j $(JOBS) --out $(BUILD)/crossings
+	signoff sim records/crossings.toml levels write_trial -j $(JOBS) --out $(BUILD)/crossings
 	python3 benches/record.py $(BUILD)/crossings
 
 # The table is the record, so signoff's exit status is not allowed to stop these targets. A pattern

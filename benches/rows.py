@@ -15,7 +15,8 @@ BITS = range(16)
 CODE = 12
 
 RAMP_NS = 20
-START_NS = 600
+# the regulator is within 2 mV of the code 12 level 400 ns after the ramp at tt
+START_NS = 400
 PERIOD_NS = 10
 EDGE_NS = 0.1
 
@@ -86,9 +87,8 @@ def body(loose=True):
     lines.append(f"xdut clk rst_n high we a0 a1 a2 a3 {data} {q} {code} vref vwl vdd vdda 0 lunwl_macro")
     lines += [f"xl{bit} q{bit} 0 cparasitic c=3f" for bit in BITS]
 
-    # Only logic levels at the ends of the cycles are judged, so the first run uses gear with reltol
-    # loosened to 5e-3. At tt every q came out within 0.1 mV of a trapezoidal run at the default
-    # reltol, in a quarter less CPU time.
+    # Only logic levels at the ends of the cycles are judged, so the second run uses gear with reltol
+    # loosened to 5e-3. At tt every q came out within 0.1 mV of a trapezoidal run at the default reltol.
     stop = first_rise_ns(len(cycles))
     lines += [".control", "set num_threads=1", "option klu"]
     if loose:
@@ -113,16 +113,16 @@ def score(found, supply):
 
 
 def run_rows():
-    """Log of the rows deck, run once more with trapezoidal integration at the default reltol when it
-    stops on too small a time step. At tt gear at the default reltol stopped in the supply ramp, and
-    trapezoidal integration at 5e-3 stopped in a read with the dead-address fault, while both settings
-    used here ran through the macro with and without the fault."""
+    """Log of the rows deck, run once more with gear at reltol 5e-3 when it stops on too small a time
+    step. In the sign-off of 2026-12-24 started 06:22 UTC gear at 5e-3 stopped in a read (on vref at
+    tt, on the reset buffer with the dead address), where trapezoidal integration at the default
+    reltol ran through both."""
     try:
-        return spicerun.run("rows", spicerun.deck("rows", body()))
+        return spicerun.run("rows", spicerun.deck("rows", body(loose=False)))
     except spicerun.SpiceError as error:
         if "timestep too small" not in str(error).lower():
             raise
-    return spicerun.run("rows_default", spicerun.deck("rows", body(loose=False)))
+    return spicerun.run("rows_gear", spicerun.deck("rows", body()))
 
 
 def main():

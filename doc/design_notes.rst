@@ -715,10 +715,18 @@ Solver of the rows bench
    buffer. Trapezoidal integration ran through but took 360 s at tt, and at
    reltol 5e-3 it stopped at 901 ns on vref in the copy with the dead
    address, which would have counted as a crash and not a catch. Gear at
-   reltol 5e-3 with the 2 ns limit ran through both, with q within 0.1 mV
-   of the trapezoidal run at the default reltol. A run that stops on the
-   time step is run once more with trapezoidal integration at the default
-   reltol.
+   reltol 5e-3 with the 2 ns limit ran through both when it was tried, with
+   q within 0.1 mV of the trapezoidal run at the default reltol, so it ran
+   first. In the clean-clone sign-off started 06:22 UTC it stopped in both
+   runs of the deck (at 901 ns on vref at tt, at 781 ns on the reset
+   buffer with the dead address), and the trapezoidal rerun took the rows
+   bench to 9.3 minutes, the last run of the spec check. The deck now runs
+   trapezoidal at the default reltol first and gear at 5e-3 only after a
+   stop on the time step, and the word is written 400 ns after the ramp in
+   place of 600 ns (the level was 931.5 mV against 929.9 mV, 177 ns of
+   start-up at tt). That run took 5.6 minutes at tt with 256 bits
+   (``signoff sim ... rows --corner tt``, 2026-12-24 10:05 UTC, seven other
+   runs beside it).
 
 Trim bench on one die
    Under mismatch the trim bench searched on the whole IP and bisected W on

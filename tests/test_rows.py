@@ -30,7 +30,7 @@ class Words(unittest.TestCase):
 
 class Stimulus(unittest.TestCase):
     def test_changes_at_falling_edges_only(self):
-        self.assertEqual(rows.pwl([0, 1, 1, 0]), "pwl(0 0 625n 0 625.1n {vdd} 645n {vdd} 645.1n 0)")
+        self.assertEqual(rows.pwl([0, 1, 1, 0]), "pwl(0 0 425n 0 425.1n {vdd} 445n {vdd} 445.1n 0)")
         self.assertEqual(rows.pwl([1, 1]), "pwl(0 {vdd})")
 
 
@@ -77,18 +77,18 @@ class Retry(unittest.TestCase):
             setattr(spicerun, name, stand_in)
         return decks
 
-    def test_first_run_is_loose(self):
+    def test_first_run_is_at_the_default(self):
         decks = self.runs([])
         self.assertEqual(rows.run_rows(), "bits = 1\n")
         self.assertEqual([name for name, _ in decks], ["rows"])
-        self.assertIn("option method=gear reltol=5e-3", decks[0][1])
+        self.assertNotIn("reltol", decks[0][1])
+        self.assertNotIn("gear", decks[0][1])
 
-    def test_time_step_failure_runs_at_the_default(self):
-        decks = self.runs(["rows: doAnalyses: TRAN:  Timestep too small; time = 9.00972e-07"])
+    def test_time_step_failure_runs_with_gear(self):
+        decks = self.runs(["rows: doAnalyses: TRAN:  Timestep too small; time = 9.00954e-07"])
         self.assertEqual(rows.run_rows(), "bits = 1\n")
-        self.assertEqual([name for name, _ in decks], ["rows", "rows_default"])
-        self.assertNotIn("reltol", decks[1][1])
-        self.assertNotIn("gear", decks[1][1])
+        self.assertEqual([name for name, _ in decks], ["rows", "rows_gear"])
+        self.assertIn("option method=gear reltol=5e-3", decks[1][1])
 
     def test_other_failures_are_not_retried(self):
         decks = self.runs(["rows: singular matrix"])
@@ -97,7 +97,7 @@ class Retry(unittest.TestCase):
         self.assertEqual(len(decks), 1)
 
     def test_second_time_step_failure_raises(self):
-        self.runs(["rows: Timestep too small", "rows_default: Timestep too small"])
+        self.runs(["rows: Timestep too small", "rows_gear: Timestep too small"])
         with self.assertRaises(spicerun.SpiceError):
             rows.run_rows()
 
