@@ -76,13 +76,15 @@ layout-png: layout
 
 # records outside CI, each run with every core; results go into the design notes
 JOBS ?= 8
+export JOBS
 crossings: all
 	signoff sim records/crossings.toml levels write_trial -j $(JOBS) --out $(BUILD)/crossings
 	python3 benches/record.py $(BUILD)/crossings
 
 # The table is the record, so signoff's exit status is not allowed to stop these targets. A pattern
-# run that stopped on too small a time step runs once more with reltol 1e-4, as the trim and rsnm
-# searches do, and the table marks it; the trim bench repeats its own runs that way.
+# run that stopped on too small a time step runs once more with reltol 1e-4, JOBS of them side by
+# side, as the trim and rsnm searches do, and the table marks it; the trim bench repeats its own runs
+# that way.
 SAMPLES ?= 16
 comma := ,
 YIELD_CORNERS ?= sf_cold,fs_hot

@@ -1,13 +1,14 @@
 """Runs again, with reltol 1e-4, the deck of every run of a bench in a signoff sim folder that stopped
 on too small a time step, then the bench's post script on what the deck wrote.
 Usage: python3 benches/rerun.py RUN_FOLDER BENCH POST_COMMAND...
-The deck runs as signoff ran it, in its own folder with signoff's ngspice start-up file; the post
+Up to $JOBS runs (default 1) go side by side, one thread each. The deck runs as signoff ran it, in its own folder with signoff's ngspice start-up file; the post
 command runs from the project's root with SIGNOFF_DIR set to the run's folder, and nothing else."""
 
 import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 from benches import spicerun  # noqa: E402
@@ -64,6 +65,13 @@ def rerun(path, startup, post):
     return f"post exit code {done.returncode}" if done.returncode != 0 else None
 
 
+def jobs():
+    text = os.environ.get("JOBS", "1")
+    if not text.isdigit() or int(text) < 1:
+        raise spicerun.SpiceError(f"JOBS is {text!r}, not a count of runs")
+    return int(text)
+
+
 def main(arguments):
     if len(arguments) < 3:
         sys.exit(__doc__)
@@ -72,8 +80,10 @@ def main(arguments):
     if not os.path.exists(os.path.join(startup, ".spiceinit")):
         sys.exit(f"rerun: {startup} holds no .spiceinit from signoff")
     failed = 0
-    for path in stopped_runs(folder, bench):
-        reason = rerun(path, startup, post)
+    paths = stopped_runs(folder, bench)
+    with ThreadPoolExecutor(jobs()) as pool:
+        reasons = list(pool.map(lambda path: rerun(path, startup, post), paths))
+    for path, reason in zip(paths, reasons):
         name = os.path.relpath(path, folder)
         print(f"{name}: stopped on too small a time step, run again with reltol 1e-4: "
               + (f"failed again ({reason})" if reason else "ran through"))

@@ -559,10 +559,34 @@ Crossings of the ranges
    picture elsewhere.
 
    The regulator was rebuilt on a constant-gm bias (regulator, above), and
-   its loop, step and startup benches now run at the six crossings in the
+   its loop, settle and startup benches now run at the six crossings in the
    sign-off itself (signoff/lunwl_selftrim_crossings.toml, extracted) with
-   the regulator's own margins. The levels and write-trial columns above
-   have not been run again on it.
+   the regulator's own margins. The settle deck is the step deck's first
+   520 ns, with the same one-code steps at both ends of the range, and gave
+   the same 9.5706 ns at ff_hot_hv_wcs as the whole step deck in the
+   sign-off started 06:22 UTC, in 1.0 minute of CPU time (2026-12-24
+   09:42 UTC). ``make crossings
+   JOBS=1`` now runs the levels and write-trial benches alone, with the
+   drawn blocks extracted (circuits of commit 9395e50, 2026-12-24, started
+   09:46 UTC).
+   The loop, settle and startup columns below are from CLEANRUN.
+
+   ============== ======== ======== ========= ======== ======== ======= =========
+   Crossing       PM (deg) Settle   Start-up  Offset   Headroom Largest Write at
+                           (ns)     (ns)      (mV)     (mV)     step    code 15
+                                                                (mV)    (mV)
+   ============== ======== ======== ========= ======== ======== ======= =========
+   ss_cold_hv     PM_SCH   ST_SCH   SU_SCH    0.06     309.9    24.01   1010.7
+   ff_hot_lv      PM_FHL   ST_FHL   SU_FHL    2.72     67.3     24.62   1013.1
+   ss_cold_lv_bcs PM_SCL   ST_SCL   SU_SCL    -0.22    70.2     24.01   1010.4
+   ff_hot_hv_wcs  PM_FHH   ST_FHH   SU_FHH    1.59     328.4    23.53   992.5
+   tt_wcs         PM_TTW   ST_TTW   SU_TTW    0.54     199.5    23.78   1001.5
+   tt_bcs         PM_TTB   ST_TTB   SU_TTB    0.61     199.4    23.77   1001.1
+   ============== ======== ======== ========= ======== ======== ======= =========
+
+   Every crossing wrote the monitor row both ways at code 15, at its settled
+   level, so the write trials of the earlier record that ran on a level
+   still coming up (a) are gone.
 
 Margin under mismatch
    ``make margin-yield`` runs the trim bench with 8 fixed-seed samples at
@@ -725,8 +749,17 @@ Solver of the rows bench
    stop on the time step, and the word is written 400 ns after the ramp in
    place of 600 ns (the level was 931.5 mV against 929.9 mV, 177 ns of
    start-up at tt). That run took 5.6 minutes at tt with 256 bits
-   (``signoff sim ... rows --corner tt``, 2026-12-24 10:05 UTC, seven other
+   (``signoff sim ... rows --corner tt``, 2026-12-24 09:44 UTC, seven other
    runs beside it).
+
+   The stop on vref is the bench's reference, not the macro. The sign-off's
+   gear deck of the rows bench at tt, run again by hand (2026-12-24
+   10:20 UTC), stopped at the same 900.954 ns on vref, and the same deck
+   with 1 pF from vref to ground ran through in 269 s. The bench drives
+   vref through 100 Ohm with nothing on the node but the string's end, a
+   time constant of picoseconds that gear at a loose reltol cannot follow
+   when a read kicks the string. The benches keep the bare 100 Ohm source,
+   the harder case for the DAC's kickback, and the retries.
 
 Trim bench on one die
    Under mismatch the trim bench searched on the whole IP and bisected W on

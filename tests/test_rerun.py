@@ -2,6 +2,7 @@ import os
 import subprocess
 import tempfile
 import unittest
+import unittest.mock
 
 from benches import rerun, spicerun
 
@@ -80,6 +81,25 @@ class Runs(unittest.TestCase):
         calls = self.fake(["doAnalyses: TRAN:  Timestep too small; time = 1.8e-06\n"])
         self.assertEqual(rerun.main([folder, "pattern", "python3", "benches/pattern.py"]), 1)
         self.assertEqual(len(calls), 1)
+
+    def test_stopped_runs_go_side_by_side(self):
+        folder = self.folder({"fs_hot_sample_8": "Timestep too small\n", "sf_cold_sample_2": "Timestep too small\n",
+                              "fs_hot_sample_9": "vwl = 0.77\n"})
+        calls = self.fake(["vwl = 0.78\n", "vwl = 0.78\n"])
+        with unittest.mock.patch.dict(os.environ, {"JOBS": "2"}):
+            self.assertEqual(rerun.main([folder, "pattern", "python3", "benches/pattern.py"]), 0)
+        reruns = sorted(os.path.basename(cwd) for argv, cwd, _ in calls if argv[0] == "ngspice")
+        self.assertEqual(reruns, ["fs_hot_sample_8", "sf_cold_sample_2"])
+        self.assertEqual(sum(argv[0] == "python3" for argv, _, _ in calls), 2)
+
+    def test_garbled_job_count_fails(self):
+        folder = self.folder({"fs_hot_sample_8": "Timestep too small\n"})
+        calls = self.fake(["vwl = 0.78\n"])
+        for text in ("two", "0", ""):
+            with unittest.mock.patch.dict(os.environ, {"JOBS": text}):
+                with self.assertRaises(spicerun.SpiceError):
+                    rerun.main([folder, "pattern", "python3", "benches/pattern.py"])
+        self.assertEqual(calls, [])
 
     def test_nothing_stopped_runs_nothing(self):
         calls = self.fake([])
