@@ -159,6 +159,32 @@ Search
 The code levels are vref (27 + code) / 42, from 0.643 V at code 0 to vref at
 code 15 in steps of vref / 42.
 
+Under mismatch the search keeps the chosen level two codes above the monitor
+row's minimum writing level W. The margin, the chosen level less W on the
+same die, and the write yield of the whole array at the chosen level were
+recorded with fixed-seed mismatch at the two corners where W sits nearest the
+ends of the range, with the drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - sf_cold
+     - fs_hot
+   * - margin, 8 samples a corner (``make margin-yield``, 2026-12-24 07:39 UTC)
+     - 46.0 to 64.4 mV, codes 13 and 14
+     - 52.4 to 71.4 mV, codes 5 to 7
+   * - write yield, 16 samples a corner (``make write-yield``, started
+       09:41 UTC, 28 of 32 samples so far)
+     - 512 bits in 13 samples, codes 13 and 14
+     - 512 bits in 15 samples, codes 5 to 7
+
+No sample that ran through raised a flag or clipped. Four samples that
+stopped on the time step were still running again with reltol 1e-4 when
+the record was taken (signoff/pending). The largest step between codes reached
+25.14 and 25.48 mV in two fs_hot samples of the margin record, over the
+25 mV that the nominal ladder meets (signoff/pending).
+
 Word-line regulator
 -------------------
 
@@ -301,7 +327,7 @@ Results
 -------
 
 Every figure below comes from the clean-clone sign-off run of 2026-12-24
-started 06:22 UTC (commit a9bb979). wl_regulator, wl_dac and row_driver ran
+started 11:01 UTC (commit c387910). wl_regulator, wl_dac and row_driver ran
 on their extracted layouts (capacitance only), every other cell on its
 schematic with the wire loads of spice/array.spice and spice/macro.spice.
 The rows of the first table are transistor figures at the five corners of

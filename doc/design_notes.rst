@@ -502,8 +502,18 @@ Write yield under mismatch
    make target now runs every pattern run that stopped on the time step once
    more with reltol 1e-4 (benches/rerun.py) and marks it in the table, and
    both yield configurations list the drawn blocks' layouts, so they run
-   extracted. The record above is of the resistor-biased regulator; it has
-   not been made again on the constant-gm regulator.
+   extracted. The record above is of the resistor-biased regulator.
+
+   ``make write-yield JOBS=6`` on the constant-gm regulator, extracted
+   (circuits of commit 9395e50, started 2026-12-24 09:41 UTC, paused from
+   11:02 to 12:20 UTC while the clean-clone sign-off ran): 28 of the 32
+   samples ran through the pattern bench and wrote and read all 512 bits
+   with no flag, at sf_cold on code 13 (12 samples) or 14 (one), at fs_hot
+   on code 5 (nine), 6 (five) or 7 (one). sf_cold samples 7, 10 and 15 and
+   fs_hot sample 12 stopped on the time step (samples 7 and 10 at 1.02 and
+   1.00 us, in the search), and their reruns with reltol 1e-4 by the make target were still running when
+   this was written (14:10 UTC), so the record is not complete and stands
+   in signoff/pending.
 
    An earlier run of 12 samples with the regulator of before its layout
    split (2026-12-23 06:49 UTC), 8 at sf_cold and 4 at fs_hot, chose
@@ -569,19 +579,20 @@ Crossings of the ranges
    JOBS=1`` now runs the levels and write-trial benches alone, with the
    drawn blocks extracted (circuits of commit 9395e50, 2026-12-24, started
    09:46 UTC).
-   The loop, settle and startup columns below are from CLEANRUN.
+   The loop, settle and startup columns below are from the clean-clone
+   sign-off of 2026-12-24 started 11:01 UTC (commit c387910, extracted).
 
    ============== ======== ======== ========= ======== ======== ======= =========
    Crossing       PM (deg) Settle   Start-up  Offset   Headroom Largest Write at
                            (ns)     (ns)      (mV)     (mV)     step    code 15
                                                                 (mV)    (mV)
    ============== ======== ======== ========= ======== ======== ======= =========
-   ss_cold_hv     PM_SCH   ST_SCH   SU_SCH    0.06     309.9    24.01   1010.7
-   ff_hot_lv      PM_FHL   ST_FHL   SU_FHL    2.72     67.3     24.62   1013.1
-   ss_cold_lv_bcs PM_SCL   ST_SCL   SU_SCL    -0.22    70.2     24.01   1010.4
-   ff_hot_hv_wcs  PM_FHH   ST_FHH   SU_FHH    1.59     328.4    23.53   992.5
-   tt_wcs         PM_TTW   ST_TTW   SU_TTW    0.54     199.5    23.78   1001.5
-   tt_bcs         PM_TTB   ST_TTB   SU_TTB    0.61     199.4    23.77   1001.1
+   ss_cold_hv     62.0     7.34     150.9     0.06     309.9    24.01   1010.7
+   ff_hot_lv      67.8     9.22     226.0     2.72     67.3     24.62   1013.1
+   ss_cold_lv_bcs 63.0     7.53     215.9     -0.22    70.2     24.01   1010.4
+   ff_hot_hv_wcs  68.8     9.57     145.0     1.59     328.4    23.53   992.5
+   tt_wcs         69.1     9.28     186.1     0.54     199.5    23.78   1001.5
+   tt_bcs         65.3     7.26     168.0     0.61     199.4    23.77   1001.1
    ============== ======== ======== ========= ======== ======== ======= =========
 
    Every crossing wrote the monitor row both ways at code 15, at its settled
@@ -689,49 +700,51 @@ Simulation rate
    UTC).
 
 CPU time of each bench
-   The clean-clone sign-off of 2026-12-24 started 06:22 UTC (commit a9bb979,
-   the constant-gm regulator, the crossings configuration and the rows bench,
-   nothing else running on the 8 cores) gave the minutes below, each the time
-   from the first to the last file of a one-thread run, summed over the
-   bench's runs (``python3 benches/record.py --minutes
-   build/signoff/lunwl_selftrim``; the flow bench runs two threads). The run
-   started 01:44 UTC (commit 56a9a8e) is given beside it.
+   The clean-clone sign-off of 2026-12-24 started 11:01 UTC (commit c387910,
+   nothing else running on the 8 cores, the write-yield runs paused) gave
+   the minutes below, each the time from the first to the last file of a
+   one-thread run, summed over the bench's runs (``python3
+   benches/record.py --minutes build/signoff/lunwl_selftrim``; the flow
+   bench runs two threads). The run started 06:22 UTC (commit a9bb979) is
+   given beside it.
 
    ========= ===== ================== ==================
-   Bench     Runs  Minutes, 06:22 UTC Minutes, 01:44 UTC
+   Bench     Runs  Minutes, 11:01 UTC Minutes, 06:22 UTC
    ========= ===== ================== ==================
-   pattern   5     176.6              133.1
-   rsnm      16    106.9              88.1
-   trim      5     86.6               58.1
-   model     5     20.2               16.0
-   step      5     15.1               13.6
-   rows      1     9.3                not built
-   flow      1     6.7                5.6
-   startup   5     6.1                5.4
-   standby   1     4.8                4.0
-   logic     1     3.3                2.5
-   loop      5     0.5                0.4
-   total     50    436.0              326.7
+   pattern   5     175.7              176.6
+   rsnm      16    123.1              106.9
+   trim      5     84.5               86.6
+   model     5     17.2               20.2
+   step      5     15.6               15.1
+   flow      1     6.4                6.7
+   startup   5     5.6                6.1
+   rows      1     5.4                9.3
+   standby   1     4.4                4.8
+   logic     1     2.6                3.3
+   loop      5     0.5                0.5
+   total     50    440.9              436.0
    ========= ===== ================== ==================
 
-   Beside them the crossings configuration ran 18 runs (step 54.0, startup
-   19.1 and loop 2.9 minutes) and the levels configuration 32 runs (36.3
-   minutes), both in the first quarter of the run. The spec check of the
-   macro took 62 minutes and the planted faults 10 (the dead address now on
-   the rows bench, the replica fault on the model bench at five corners set
-   it), and the whole ``.ci/run`` took 71.8 minutes against the aim of 60,
-   so this stands in signoff/pending. Every bench that did not change took
-   20 to 33 % longer a run than at 01:44 UTC, because the crossings and
-   levels runs kept more than eight runs going at once early in the check;
-   the trim bench took 49 % longer, since its write trials now run on the
-   whole IP (trim bench on one die, below). Three attempts were made before:
-   the trim search moved to the monitor slice with fewer write trials (V5),
-   KLU with a 2 ns step limit (solver and step limit, below), and the idle
-   rows of the slice merged with the five configurations signed off side
-   by side (idle rows of the monitor slice merged, below). Moving the dead
-   address to the rows bench took 13 minutes off the faults. The pattern
-   deck at five corners and the 16 rsnm searches (both locked) are what is
-   left.
+   Beside them the crossings configuration ran 18 runs (settle 22.7,
+   startup 19.9 and loop 3.3 minutes, against 54.0 minutes of the whole
+   step deck at 06:22 UTC) and the levels configuration 32 runs (41.1
+   minutes). The spec check of the macro took 59.1 minutes and the planted
+   faults 5.8, and the whole ``.ci/run`` took 65.1 minutes (11:01:54 to
+   12:07:01 UTC), against 71.8 minutes at 06:22 UTC and the aim of 60. Three
+   changes made the difference: the crossings run the settle deck (the
+   step deck's first 520 ns), the rows deck runs trapezoidal first (it had
+   stopped in gear and run twice, solver of the rows bench, below), and the
+   planted replica fault is caught by the model row at tt alone
+   (model_access_tt) in place of five corners at two threads. The last
+   runs of the spec check are still the rows bench at 11:55 UTC, behind the
+   model and flow benches, because its row is the project's own and is
+   scheduled after the specification's rows. Three attempts were made
+   before: the trim search moved to the monitor slice with fewer write
+   trials (V5), KLU with a 2 ns step limit (solver and step limit, below),
+   and the idle rows of the slice merged with the five configurations
+   signed off side by side (idle rows of the monitor slice merged, below).
+   The pattern deck at five corners and the 16 rsnm searches (both locked)
+   are what is left.
 
 Solver of the rows bench
    The rows deck with gear, the 2 ns step limit and the default reltol

@@ -361,13 +361,19 @@ review. Figures name their runs, which are described in the design notes.
      - Write trials and the write-yield runs had no retry, and the record
        leaned on two reruns by hand after "timestep too small".
      - medium
-     - The write trials and the ladder runs integrate with gear, as every
-       other transient of the bench does; the trapezoidal rule on the stiff
-       vref node is the likely cause, not reproduced. Both they and the
-       pattern runs of ``make write-yield`` are run once more with reltol
-       1e-4 after a stop on the time step, and the record marks such runs.
-     - unit tests of the retries; not yet closed by a new write-yield
-       record (signoff/pending)
+     - The cause is the bench's reference: vref is driven through 100 Ohm
+       with only the string's end on the node, and a rows deck that stopped
+       there at 900.954 ns ran through with 1 pF on vref (design notes,
+       solver of the rows bench). The benches keep the bare source, the
+       harder case for the DAC's kickback. The write trials and the ladder
+       runs integrate with gear, and both they and the pattern runs of
+       ``make write-yield`` are run once more with reltol 1e-4 after a stop
+       on the time step (the latter side by side), and the record marks
+       such runs.
+     - unit tests of the retries; ``make write-yield`` on the constant-gm
+       regulator, extracted (started 2026-12-24 09:41 UTC): 28 of 32
+       samples wrote all 512 bits with no flag, four reruns not finished
+       when recorded (signoff/pending)
    * - W4
      - The planted dead address reran the 20-minute pattern bench at tt
        after the spec check, and the whole run took 67 to 75 minutes.
@@ -377,8 +383,12 @@ review. Figures name their runs, which are described in the design notes.
        at tt), which misses 32 bits with the fault; function_tt stays on
        the pattern bench. The faults then took 10 minutes in place of 23,
        but the whole run took 71.8 minutes, with the crossings added
-       (clean-clone sign-off of 2026-12-24 started 06:22 UTC), so the wall
-       time is not closed (signoff/pending).
+       (clean-clone sign-off of 2026-12-24 started 06:22 UTC). The crossings
+       then moved to a 520 ns settle deck, the rows deck to trapezoidal
+       integration first (its gear run had stopped and run twice), and the
+       replica fault to the model row at tt alone: the clean-clone sign-off
+       started 11:01 UTC took 65.1 minutes, under the 70.9 minutes of the
+       clean-clone run of 600af55, still over the aim of 60 (signoff/pending).
      - rows_tt row, faults check, CI wall time
    * - W8
      - Under mismatch the trim bench searched on the whole IP and bisected

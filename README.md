@@ -26,7 +26,7 @@ Stability in Nanoelectronic Era: From Metrics to Built-in Monitoring*
 ## Results
 
 Every figure below comes from the clean-clone run of `.ci/run` (which runs
-`make check`) on commit a9bb979, started 2026-12-24 06:22 UTC with the locked
+`make check`) on commit c387910, started 2026-12-24 11:01 UTC with the locked
 limits beside it. wl_regulator, wl_dac and row_driver ran on their extracted
 layouts (capacitance only), every other cell on its schematic with the wire
 loads of `spice/array.spice` and `spice/macro.spice`. The benches that run
@@ -56,6 +56,7 @@ lunwl_ctrl routed by the kit's OpenROAD flow.
 | startup_margin (own row) | at most 400 ns | 274.7 ns | fs_hot | transistors |
 | rows_tt (own row) | 256 bits | 256 bits | tt | transistors |
 | model_access | at most 10 % | 0.95 % | ss_cold | model against transistors |
+| model_access_tt (own row) | at most 10 % | 0.452 % | tt | model against transistors |
 | flow_violations | 0 | 0 (b) | | flow |
 | flow_slack_slow | at least 0 ns | 0.371 ns | slow Liberty, 5 % derate | flow |
 | flow_slack_fast | at least 0 ns | 0.125 ns | fast Liberty, 5 % derate | flow |
@@ -80,8 +81,9 @@ the model's parameters from block runs at tt in the same bench; the two
 search cases whose reads end after the falling edge run on the behavioural
 array of the unit tests alone. (e) From `signoff run
 signoff/lunwl_selftrim_crossings.toml` in the same run, the regulator's loop,
-step and startup benches at the six crossings of the supply, temperature and
-passive ranges that the five corners leave out.
+settle and startup benches at the six crossings of the supply, temperature and
+passive ranges that the five corners leave out (the settle deck is the first
+520 ns of the step deck).
 
 The three drawn blocks passed DRC (the kit's KLayout deck), LVS and
 extraction in the same run, each with its own row on the block alone,
@@ -96,7 +98,7 @@ extracted:
 Five planted faults are run: a dead address line (must fail rows_tt), the
 word-line driver's drain left off the word line in the row driver's layout
 (must fail LVS), the replica column's access device drawn with the pull-ups'
-3 um length (must fail model_access), lunwl_ctrl keeping one guard step in
+3 um length (must fail model_access_tt, the model row at tt alone), lunwl_ctrl keeping one guard step in
 place of two (must fail logic_bench), and the regulator's start-up sense
 device left out (must fail startup). All five were caught. `.ci/run` passed
 (exit 0) with SIGNOFF PASS for five of the six configurations and SIGNOFF
@@ -104,9 +106,9 @@ OPEN for lunwl_selftrim, whose only failing row, the regulator's own
 pm_margin at ff_hot, stands in `signoff/pending`. The stretch row is printed
 as missed and gates nothing, and the other rows of `signoff/pending` are the
 project's own open items (records, CI time and the logic's power), which
-signoff does not judge. The whole run took 71.8 minutes on 8 cores with
-nothing else running: 62 minutes of spec check (its runs sum to 436
-CPU-minutes), then 10 minutes of planted faults side by side.
+signoff does not judge. The whole run took 65.1 minutes on 8 cores with
+nothing else running: 59 minutes of spec check (its runs sum to 441
+CPU-minutes), then 6 minutes of planted faults side by side.
 
 The search chose code 8 at tt, 9 at ss_cold, 6 at ff_hot, 12 at sf_cold and
 4 at fs_hot in the pattern bench, with no flag raised. Rows not met and parts
