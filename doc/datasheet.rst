@@ -175,13 +175,11 @@ ends of the range, with the drawn blocks extracted.
      - 46.0 to 64.4 mV, codes 13 and 14
      - 52.4 to 71.4 mV, codes 5 to 7
    * - write yield, 16 samples a corner (``make write-yield``, started
-       09:41 UTC, 28 of 32 samples so far)
-     - 512 bits in 13 samples, codes 13 and 14
-     - 512 bits in 15 samples, codes 5 to 7
+       09:41 UTC)
+     - 512 bits in every sample, codes 12 to 14
+     - 512 bits in every sample, codes 5 to 7
 
-No sample that ran through raised a flag or clipped. Four samples that
-stopped on the time step were still running again with reltol 1e-4 when
-the record was taken (signoff/pending). The largest step between codes reached
+No sample raised a flag or clipped. The largest step between codes reached
 25.14 and 25.48 mV in two fs_hot samples of the margin record, over the
 25 mV that the nominal ladder meets (signoff/pending).
 

@@ -506,14 +506,13 @@ Write yield under mismatch
 
    ``make write-yield JOBS=6`` on the constant-gm regulator, extracted
    (circuits of commit 9395e50, started 2026-12-24 09:41 UTC, paused from
-   11:02 to 12:20 UTC while the clean-clone sign-off ran): 28 of the 32
-   samples ran through the pattern bench and wrote and read all 512 bits
-   with no flag, at sf_cold on code 13 (12 samples) or 14 (one), at fs_hot
-   on code 5 (nine), 6 (five) or 7 (one). sf_cold samples 7, 10 and 15 and
-   fs_hot sample 12 stopped on the time step (samples 7 and 10 at 1.02 and
-   1.00 us, in the search), and their reruns with reltol 1e-4 by the make target were still running when
-   this was written (14:10 UTC), so the record is not complete and stands
-   in signoff/pending.
+   11:02 to 12:20 UTC while the clean-clone sign-off ran, ended 14:24 UTC):
+   all 32 samples wrote and read all 512 bits with no flag, at sf_cold on
+   code 12 (one sample), 13 (13) or 14 (two), at fs_hot on code 5 (ten), 6
+   (five) or 7 (one). sf_cold samples 7, 10 and 15 and fs_hot sample 12
+   stopped on the time step (samples 7 and 10 at 1.02 and 1.00 us, in the
+   search; sample 12 at 1.73 us) and ran through on the make target's own
+   rerun with reltol 1e-4, so the record comes from the target alone.
 
    An earlier run of 12 samples with the regulator of before its layout
    split (2026-12-23 06:49 UTC), 8 at sf_cold and 4 at fs_hot, chose

@@ -371,9 +371,9 @@ review. Figures name their runs, which are described in the design notes.
        on the time step (the latter side by side), and the record marks
        such runs.
      - unit tests of the retries; ``make write-yield`` on the constant-gm
-       regulator, extracted (started 2026-12-24 09:41 UTC): 28 of 32
-       samples wrote all 512 bits with no flag, four reruns not finished
-       when recorded (signoff/pending)
+       regulator, extracted (started 2026-12-24 09:41 UTC): all 32
+       samples wrote all 512 bits with no flag, four of them through the
+       target's own rerun
    * - W4
      - The planted dead address reran the 20-minute pattern bench at tt
        after the spec check, and the whole run took 67 to 75 minutes.
