@@ -2,7 +2,8 @@
 on too small a time step, then the bench's post script on what the deck wrote.
 Usage: python3 benches/rerun.py RUN_FOLDER BENCH POST_COMMAND...
 Up to $JOBS runs (default 1) go side by side, one thread each. The deck runs as signoff ran it, in
-its own folder with signoff's ngspice start-up file; the post command runs from the project's root with SIGNOFF_DIR set to the run's folder, and nothing else."""
+its own folder with signoff's ngspice start-up file; the post command runs from the project's root
+with SIGNOFF_DIR set to the run's folder, and nothing else."""
 
 import os
 import re

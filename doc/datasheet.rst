@@ -174,7 +174,7 @@ ends of the range, with the drawn blocks extracted.
    * - margin, 8 samples a corner (``make margin-yield``, 2026-12-24 07:39 UTC)
      - 46.0 to 64.4 mV, codes 13 and 14
      - 52.4 to 71.4 mV, codes 5 to 7
-   * - write yield, 16 samples a corner (``make write-yield``, started
+   * - write yield, 16 samples a corner (``make write-yield``, 2026-12-24
        09:41 UTC)
      - 512 bits in every sample, codes 12 to 14
      - 512 bits in every sample, codes 5 to 7

@@ -574,12 +574,11 @@ Crossings of the ranges
    520 ns, with the same one-code steps at both ends of the range, and gave
    the same 9.5706 ns at ff_hot_hv_wcs as the whole step deck in the
    sign-off started 06:22 UTC, in 1.0 minute of CPU time (2026-12-24
-   09:42 UTC). ``make crossings
-   JOBS=1`` now runs the levels and write-trial benches alone, with the
-   drawn blocks extracted (circuits of commit 9395e50, 2026-12-24, started
-   09:46 UTC).
-   The loop, settle and startup columns below are from the clean-clone
-   sign-off of 2026-12-24 started 11:01 UTC (commit c387910, extracted).
+   09:42 UTC). ``make crossings JOBS=1`` now runs the levels and
+   write-trial benches alone, with the drawn blocks extracted (circuits of
+   commit 9395e50, 2026-12-24, started 09:46 UTC). The loop, settle and
+   startup columns below are from the clean-clone sign-off of 2026-12-24
+   started 11:01 UTC (commit c387910, extracted).
 
    ============== ======== ======== ========= ======== ======== ======= =========
    Crossing       PM (deg) Settle   Start-up  Offset   Headroom Largest Write at

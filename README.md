@@ -98,8 +98,8 @@ extracted:
 Five planted faults are run: a dead address line (must fail rows_tt), the
 word-line driver's drain left off the word line in the row driver's layout
 (must fail LVS), the replica column's access device drawn with the pull-ups'
-3 um length (must fail model_access_tt, the model row at tt alone), lunwl_ctrl keeping one guard step in
-place of two (must fail logic_bench), and the regulator's start-up sense
+3 um length (must fail model_access_tt, the model row at tt alone),
+lunwl_ctrl keeping one guard step in place of two (must fail logic_bench), and the regulator's start-up sense
 device left out (must fail startup). All five were caught. `.ci/run` passed
 (exit 0) with SIGNOFF PASS for five of the six configurations and SIGNOFF
 OPEN for lunwl_selftrim, whose only failing row, the regulator's own
@@ -107,7 +107,7 @@ pm_margin at ff_hot, stands in `signoff/pending`. The stretch row is printed
 as missed and gates nothing, and the other rows of `signoff/pending` are the
 project's own open items (records, CI time and the logic's power), which
 signoff does not judge. The whole run took 65.1 minutes on 8 cores with
-nothing else running: 59 minutes of spec check (its runs sum to 441
+nothing else running (the write-yield runs paused): 59 minutes of spec check (its runs sum to 441
 CPU-minutes), then 6 minutes of planted faults side by side.
 
 The search chose code 8 at tt, 9 at ss_cold, 6 at ff_hot, 12 at sf_cold and
