@@ -159,6 +159,13 @@ Search
 The code levels are vref (27 + code) / 42, from 0.643 V at code 0 to vref at
 code 15 in steps of vref / 42.
 
+The chosen code is valid at the supply and temperature of the search. The
+minimum writing level rises with the supply and as the temperature falls,
+while the code levels follow vref. So a code found at 85 C and 1.08 V fails
+to write at -40 C and 1.32 V. After the supply rises or the temperature
+falls, a re-run (recal) or a reset must run the search again before the next
+write.
+
 Under mismatch the search keeps the chosen level two codes above the monitor
 row's minimum writing level W. The margin, the chosen level less W on the
 same die, and the write yield of the whole array at the chosen level were
@@ -224,7 +231,8 @@ at 85 C and 1.08 V, ss at -40 C and 1.08 V with bcs passives, ff at 85 C and
 Field re-run
 ------------
 
-A re-run tracks the drift of the cells' thresholds in the field. recal,
+A re-run tracks the drift of the cells' thresholds in the field, and a
+change of supply or temperature since the last search. recal,
 registered at a falling edge while ready is high, lets the access registered
 at the same edge complete and then drops ready. lunwl_ctrl reads the row that
 its row counter holds into the saved-data register, runs the search of the
@@ -372,7 +380,7 @@ transistor read at the code that the model's own search chose.
      - 48
    * - supply current, reads and writes at 100 MHz (uA)
      - at most 500
-     - 427.7
+     - 427.7 for the macro alone, missed with lunwl_ctrl
      - 
      - 
      - 
@@ -507,11 +515,11 @@ traffic, resets at every half cycle of a re-run and recal during a user
 access. Two further search cases, whose reads end after the falling edge,
 run on a behavioural array in the unit tests. The supply current leaves out
 lunwl_ctrl, which the flow puts at 3.09 mW at 100 MHz with its default
-switching activity. The regulator's own margin rows (phase margin at least
-60 degrees, one-code settling at most 10 ns, start-up at most 400 ns) run at
-the five corners and at the six crossings of the ranges; they hold
-everywhere save the phase margin at ff_hot, 59.2 degrees, which stands in
-signoff/pending.
+switching activity, so the IP misses the supply current row. The
+regulator's own margin rows (phase margin at least 60 degrees, one-code
+settling at most 10 ns, start-up at most 400 ns) run at the five corners
+and at the six crossings of the ranges; they hold everywhere save the phase
+margin at ff_hot, 59.2 degrees, which stands in signoff/pending.
 
 .. figure:: img/search_tt.png
 

@@ -411,3 +411,16 @@ review. Figures name their runs, which are described in the design notes.
      - low
      - The constant-gm core runs from vdd and draws nothing from vref.
      - vref_ua of the standby bench (7.46 uA at tt, the string alone)
+   * - W9
+     - The documents showed the supply current row met; lunwl_ctrl draws
+       about 2.6 mA more than the macro's 427.7 uA.
+     - medium
+     - README, datasheet and pending state the row missed.
+     - logic_power in signoff/pending
+   * - W10
+     - The datasheet let the chosen code pass as valid over the supply and
+       temperature ranges.
+     - medium
+     - It now says the code holds at the search's conditions; recal or
+       reset after a supply rise or temperature fall.
+     - no bench

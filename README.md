@@ -40,7 +40,7 @@ lunwl_ctrl routed by the kit's OpenROAD flow.
 | function_tt, pattern | 512 bits | 512 bits at every corner | all | transistors |
 | access | at most 4.0 ns | 2.30 ns | ss_cold | transistors |
 | search | at most 64 cycles | 51 cycles | sf_cold | transistors |
-| supply_current | at most 500 uA | 427.7 uA, lunwl_ctrl excluded (a) | tt | transistors |
+| supply_current | at most 500 uA | missed: 427.7 uA for the macro alone, about 2.6 mA more for lunwl_ctrl (a) | tt | transistors |
 | level_margin | 40 to 120 mV | 56.2 mV (greatest 66.4) | ss_cold | transistors |
 | step_size | at most 25 mV | 24.37 mV | fs_hot | transistors |
 | span_low | at least 0 mV | 29.6 mV | fs_hot | transistors |
