@@ -413,7 +413,8 @@ review. Figures name their runs, which are described in the design notes.
      - vref_ua of the standby bench (7.46 uA at tt, the string alone)
    * - W9
      - The documents showed the supply current row met; lunwl_ctrl draws
-       about 2.6 mA more than the macro's 427.7 uA.
+       about 2.6 mA (flow, 2026-12-23 18:57 UTC) beside the macro's 427.7 uA
+       (pattern bench, tt).
      - medium
      - README, datasheet and pending state the row missed.
      - logic_power in signoff/pending
